@@ -1,0 +1,178 @@
+"""Measurements on ngspice results: bit decisions, per-cycle amplitude, settling and phase margin."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors; returns the x axis and one array a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number row: {line[:60]!r}") from None
+        if len(values) != 2 * columns:
+            raise MeasurementError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: value that is not finite")
+    x = table[:, 0]
+    if np.any(np.diff(x) < 0):
+        raise MeasurementError(f"{path}: x axis goes backwards")
+    return x, [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def _check_trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("time and value arrays differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("trace holds a value that is not finite")
+    return t, v
+
+
+# bit decisions
+
+def decide_bits(t, data, first_bit, bit_time, count, threshold, max_latency):
+    """Sample `data` once a bit, at the bit's centre delayed by the receiver's latency.
+
+    The latency is the median delay from each sent edge to the nearest later DATA crossing,
+    found within `max_latency`.  Returns the decided bits (0/1) and the latency in seconds.
+    """
+    t, data = _check_trace(t, data)
+    end = first_bit + count * bit_time
+    if t[0] > first_bit or t[-1] < end + max_latency:
+        raise MeasurementError("DATA trace does not span the pattern and its latency")
+    high = data > threshold
+    crossings = t[1:][high[1:] != high[:-1]]
+    sent_edges = first_bit + bit_time * np.arange(count + 1)
+    delays = []
+    for edge in sent_edges:
+        later = crossings[(crossings >= edge) & (crossings <= edge + max_latency)]
+        if later.size:
+            delays.append(later[0] - edge)
+    latency = float(np.median(delays)) if delays else 0.0
+    centres = first_bit + bit_time * (np.arange(count) + 0.5) + latency
+    samples = np.interp(centres, t, data)
+    return (samples > threshold).astype(int), latency
+
+
+def bit_errors(sent, decided):
+    sent = np.asarray(sent, dtype=int)
+    decided = np.asarray(decided, dtype=int)
+    if sent.shape != decided.shape:
+        raise MeasurementError("sent and decided bit counts differ")
+    return int(np.sum(sent != decided))
+
+
+def parse_bits(text):
+    if not text or any(char not in "01" for char in text):
+        raise MeasurementError(f"bit pattern {text!r} is not a string of 0 and 1")
+    return [int(char) for char in text]
+
+
+# per-cycle amplitude
+
+def cycle_amplitude(t, vod, period, start, stop):
+    """Amplitude of the carrier's fundamental in each whole cycle from `start` to `stop`.
+
+    Each cycle is resampled on a uniform grid and projected on sine and cosine, so a peak
+    that falls between simulator steps is not lost.  Returns cycle centres and amplitudes.
+    """
+    t, vod = _check_trace(t, vod)
+    if start < t[0] or stop > t[-1] or stop - start < period:
+        raise MeasurementError("window outside the trace or shorter than one cycle")
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    points = 64
+    phase = 2 * np.pi * (np.arange(points) + 0.5) / points
+    grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
+    samples = np.interp(grid.ravel(), t, vod).reshape(cycles, points)
+    in_phase = 2 * samples @ np.cos(phase) / points
+    quadrature = 2 * samples @ np.sin(phase) / points
+    centres = start + period * (np.arange(cycles) + 0.5)
+    return centres, np.hypot(in_phase, quadrature)
+
+
+def to_db(amplitude, target):
+    amplitude = np.asarray(amplitude, dtype=float)
+    if np.any(amplitude <= 0) or target <= 0:
+        raise MeasurementError("amplitude or target not positive")
+    return 20 * np.log10(amplitude / target)
+
+
+def settle_time(times, error_db, step, tolerance_db):
+    """Time after `step` from which |error_db| stays within tolerance up to the last sample."""
+    times = np.asarray(times, dtype=float)
+    error_db = np.asarray(error_db, dtype=float)
+    after = times >= step
+    if not np.any(after):
+        raise MeasurementError("no amplitude sample after the step")
+    times, error_db = times[after], error_db[after]
+    outside = np.abs(error_db) > tolerance_db
+    if outside[-1]:
+        raise MeasurementError("amplitude not within tolerance at the end of the window")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(times[last + 1] - step)
+
+
+def window_extremes(times, values, start, stop):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (times >= start) & (times <= stop)
+    if not np.any(inside):
+        raise MeasurementError("no sample in the window")
+    return float(values[inside].min()), float(values[inside].max())
+
+
+# loop stability
+
+def phase_margin(frequency, loop_gain):
+    """Lowest phase margin in degrees over every unity-gain crossing of the complex loop gain T.
+
+    T is the return ratio of a negative-feedback loop, so it is near positive real at low
+    frequency.  Returns the margin and the frequency of the crossing that sets it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 3:
+        raise MeasurementError("frequency and loop gain differ in shape or are too short")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise MeasurementError("loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency axis not rising")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain at the lowest frequency is not above one")
+    if abs(np.angle(loop_gain[0], deg=True)) > 90:
+        raise MeasurementError("loop gain at low frequency is not positive, so the loop is not negative feedback")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    log_magnitude = np.log10(magnitude)
+    crossings = np.nonzero((log_magnitude[:-1] > 0) & (log_magnitude[1:] <= 0))[0]
+    if crossings.size == 0:
+        raise MeasurementError("loop gain never falls to one in the swept range")
+    margins = []
+    for index in crossings:
+        share = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        log_f = math.log10(frequency[index]) + share * (
+            math.log10(frequency[index + 1]) - math.log10(frequency[index]))
+        crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append((180.0 + crossing_phase, 10 ** log_f))
+    return min(margins)

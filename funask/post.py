@@ -1,0 +1,153 @@
+"""Figures that a deck's own meas can't give, read from the run folder and printed as name = value."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from funask import measure
+
+CARRIER_HZ = 20e6
+TARGET_V = 0.2
+
+# pattern bench timing, as in benches/pattern.sp
+PATTERN = "1011000011010011"
+FIRST_BIT_S = 15e-6
+BIT_S = 1e-6
+MAX_LATENCY_S = 0.45e-6
+
+# attack bench timing, as in benches/attack.sp
+SMALL_STEP_S = 10e-6
+LARGE_STEP_S = 16e-6
+ZERO_RUN_END_S = 30e-6
+EDGE_SKIP_S = 0.1e-6
+ATTACK_END_S = 31e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def pattern(folder):
+    t, (data, envelope, supply) = measure.read_wrdata(folder / "pattern.txt", 3)
+    threshold = float(np.median(supply)) / 2
+    sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(PATTERN), 0.5, 0.0)
+    if "".join(map(str, sent)) != PATTERN:
+        raise measure.MeasurementError("the bench's envelope does not carry the pattern " + PATTERN)
+    decided, latency = measure.decide_bits(
+        t, data, FIRST_BIT_S, BIT_S, len(PATTERN), threshold, MAX_LATENCY_S)
+    print(f"sent    {PATTERN}")
+    print(f"decided {''.join(map(str, decided))} (latency {latency * 1e9:.0f} ns)")
+    emit("bit_errors", measure.bit_errors(sent, decided))
+
+
+def amplitude(folder):
+    t, (vod,) = measure.read_wrdata(folder / "amplitude.txt", 1)
+    stop = t[-1]
+    _, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, stop - 1e-6, stop)
+    mean = float(np.mean(cycles))
+    emit("error_db", float(measure.to_db(mean, TARGET_V)))
+    emit("error_mv", (mean - TARGET_V) * 1e3)
+
+
+def attack(folder):
+    t, (vod,) = measure.read_wrdata(folder / "attack.txt", 1)
+    start = SMALL_STEP_S - 1e-6
+    times, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, start, ATTACK_END_S)
+    error = measure.to_db(cycles, TARGET_V)
+    np.savetxt(folder / "attack_amplitude.txt", np.column_stack([times, error]),
+               header="time_s error_db")
+    small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, LARGE_STEP_S)
+    on = times < ZERO_RUN_END_S - 4e-6
+    settle = measure.settle_time(times[on], error[on], LARGE_STEP_S, 1.0)
+    low, _ = measure.window_extremes(times, error, LARGE_STEP_S, ZERO_RUN_END_S - 4e-6)
+    run_low, run_high = measure.window_extremes(
+        times, error, ZERO_RUN_END_S + EDGE_SKIP_S, ZERO_RUN_END_S + BIT_S)
+    emit("small_low_db", small_low)
+    emit("settle_us", settle * 1e6)
+    emit("low_db", low)
+    emit("zero_run_high_db", run_high)
+    emit("zero_run_low_db", run_low)
+
+
+def read_assignments(path):
+    """Lines of the form `name = number`, as ngspice's print writes them."""
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, separator, value = line.rpartition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{path}: unreadable line {line[:60]!r}") from None
+        if not separator:
+            raise measure.MeasurementError(f"{path}: unreadable line {line[:60]!r}")
+    return values
+
+
+def noise_contributors(values, count=5):
+    """The largest device totals of a .noise run, referred to the input, in nV/rtHz."""
+    try:
+        gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    except KeyError:
+        raise measure.MeasurementError("noise spectra missing") from None
+    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    if not totals or gain <= 0:
+        raise measure.MeasurementError("no device noise found")
+    ranked = sorted(totals, key=lambda name: values[name], reverse=True)[:count]
+    return [(name[len("onoise_"):], values[name] / gain * 1e9) for name in ranked]
+
+
+def noise(folder):
+    for device, input_nv in noise_contributors(read_assignments(folder / "contributors.txt")):
+        print(f"noise from {device}: {input_nv:.3g} nV/rtHz at the input")
+
+
+LOOP_FIGURES = {"offset": "offset_pm_deg", "detector": "detector_pm_deg", "cmfb": "cmfb_pm_deg"}
+
+
+def stability(folder):
+    files = sorted(folder.glob("loop_*.txt"))
+    if not files:
+        raise measure.MeasurementError("no loop gain written")
+    for path in files:
+        loop = path.stem[len("loop_"):]
+        figure = LOOP_FIGURES.get(loop.split("_")[0])
+        if figure is None:
+            raise measure.MeasurementError(f"loop {loop} has no figure")
+        frequency, (out_re, out_im, in_re, in_im) = measure.read_wrdata(path, 4)
+        loop_gain = -(out_re + 1j * out_im) / (in_re + 1j * in_im)
+        margin, crossing = measure.phase_margin(frequency, loop_gain)
+        print(f"loop {loop}: unity gain at {crossing / 1e6:.3g} MHz")
+        emit(figure, margin)
+
+
+BENCHES = {"pattern": pattern, "noise": noise, "amplitude": amplitude, "attack": attack, "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m funask.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run_folder())
+    except measure.MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
