@@ -1,0 +1,299 @@
+* agc_detector: peak and valley detectors with a differential difference amplifier
+
+* Peak hold track loop. SENSE is the hold as read back by the error pairs,
+* tied to HOLD in the block and opened only by the loop-gain testbench.
+.subckt agc_peak_track VDD VSS INP INN REF HOLD SENSE CLREF FAST IB
+
+* bias
+xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
+* 10 uA diode in 0.5 uA units, gm/ID about 20 for low tail headroom
+xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
+* 14 uA tail, pair A
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.98u l=2u m=28
+* 14 uA tail, pair B, 1% narrower (set at typical) because it works at 0.1 V more drain voltage
+xmtailc tailc IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
+* 2 uA clamp comparator tail
+xmsmall small IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
+* 0.5 uA into the slow-current diode
+xmsmallp small small VDD VDD sg13_lv_pmos w=1u l=2u
+* 0.5 uA PMOS diode
+xmslowp slowbias small VDD VDD sg13_lv_pmos w=1u l=2u
+* 0.5 uA copy into the 20-unit NMOS diode
+xmslown slowbias slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=34
+* 25 nA a unit (34 units carry the 0.85 uA copy), small so it settles within the supply ramp
+
+* error pairs, side 1 charges the hold
+xm1a x INP taila VSS sg13_lv_nmos w=1u l=0.4u
+* gm/ID about 10 at 7 uA for a wide input range, pairs A and B identical
+xm2a d2 INN taila VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+xm1b x REF tailb VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+xm2b d2 SENSE tailb VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+* The follower drops the mirror gate below d2, so xmp2 works at about the
+* same 0.2 V as xmp1 does with the surplus diode nearly off. A plain diode
+* left 40 mV of hold offset.
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
+* mirror input, small drain area on the gate node side
+xmp1 x mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
+* mirror output, matched to xmp2
+xmfollow VDD d2 mirror VSS sg13_lv_nmos w=3.5u l=0.5u
+* level shift, sets the drain voltage of xmp2
+xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
+* 4 uA, keeps the mirror pole near 400 MHz
+
+* rectifying mirror onto the hold
+* The surplus diode only conducts what side 1 draws beyond side 2, so the hold
+* is charged while the input exceeds the held level and is never pulled down.
+xmd x x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* surplus diode, short L and narrow for a fast gate node
+xmch HOLD x VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=24
+* charge device, ratio 24 sets the track-loop bandwidth
+
+* hold capacitor
+xchold HOLD VSS cap_cmim w=23u l=23u
+* 0.80 pF plus about 30 fF of devices, 25 nA bleed gives 30 mV/us
+xcwire HOLD VSS cparasitic c=10f
+
+* steady bleed and fast release
+xmbleed HOLD slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u
+* one 25 nA unit
+xmfast HOLD FAST fastsrc VSS sg13_lv_nmos w=0.5u l=0.13u
+* release switch
+xmfastsrc fastsrc slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=8
+* eight units, 200 nA, about 240 mV/us
+
+* hold clamp
+* The REF side is wider, so the comparator trips with the hold about 60 mV
+* above CLREF. Its output then lifts the surplus diode node and stops charging.
+xmc1 clampout HOLD tailc VSS sg13_lv_nmos w=1u l=0.5u
+* hold side
+xmc2 clampd CLREF tailc VSS sg13_lv_nmos w=4u l=0.5u
+* 4 times wider for the clamp offset
+xmcp2 clampd clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
+* comparator load diode
+xmcp1 clampout clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
+* comparator load output
+xmpull x clampout VDD VDD sg13_lv_pmos w=1u l=0.13u
+* sources more than the 28 uA surplus with the gate at VSS, kept small for the gate node
+
+.ends agc_peak_track
+
+
+* Valley hold track loop, the complement of the peak loop with an NMOS
+* discharge device. HOLD is the valley hold, returned to VDD so that it
+* starts at VDD with the supply ramp.
+.subckt agc_valley_track VDD VSS INP INN REF HOLD SENSE CLREF FASTB IB
+
+* bias
+xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
+* 10 uA diode in 0.5 uA units
+xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
+* 14 uA tail, pair A
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.88u l=2u m=28
+* 14 uA tail, pair B, 6% narrower (set at typical) because it works at 0.2 V more drain voltage
+xmsmall slowbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
+* 0.5 uA into the slow-current diode
+xmslowp slowbias slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=37
+* 25 nA a unit (37 units), small gate area so it settles within the supply ramp
+xmpbias pbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
+* 2 uA into the PMOS bias diode
+xmpbiasd pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u
+* 2 uA diode for the clamp and level shift
+xmtailc tailc pbias VDD VDD sg13_lv_pmos w=2u l=1u
+* 2 uA clamp comparator tail
+
+* error pairs, side 1 discharges the hold
+xm1a x INN taila VSS sg13_lv_nmos w=1u l=0.4u
+* identical to the peak loop pairs
+xm2a d2 INP taila VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+xm1b x senseup tailb VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+xm2b d2 refup tailb VSS sg13_lv_nmos w=1u l=0.4u
+* matched to xm1a
+
+* level shift of the valley hold and its reference
+* Pair B would have no tail headroom at 0.4 to 0.6 V, so both of its inputs
+* are lifted by about 0.33 V through matched followers in their own wells.
+xmshiftsense VSS SENSE senseup senseup sg13_lv_pmos w=20u l=0.3u
+* weak inversion, low Vsg
+xmshiftref VSS REF refup refup sg13_lv_pmos w=20u l=0.3u
+* matched to xmshiftsense
+xmshiftsensebias senseup pbias VDD VDD sg13_lv_pmos w=2u l=1u
+* 2 uA
+xmshiftrefbias refup pbias VDD VDD sg13_lv_pmos w=2u l=1u
+* 2 uA
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
+* mirror input, level-shifted as in the peak loop
+xmp1 x mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
+* mirror output
+xmfollow VDD d2 mirror VSS sg13_lv_nmos w=12u l=0.5u
+* level shift
+xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
+* 4 uA, keeps the mirror pole near 400 MHz
+
+* rectifying mirror onto the hold
+* The pairs work as in the peak loop, and the surplus is turned over once
+* more to pull the hold down. The NMOS pairs have no headroom for an NMOS
+* surplus diode.
+xmd x x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* surplus diode, as in the peak loop
+xmturn turn x VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=12
+* ratio 12, half the peak loop because the level shifter adds phase
+xmturnd turn turn VSS VSS sg13_lv_nmos w=4u l=0.13u
+* turning diode, 1:1 with the discharge device for a high pole
+xmch HOLD turn VSS VSS sg13_lv_nmos w=4u l=0.13u
+* discharge device
+xcturn turn VSS cparasitic c=2f
+xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u
+* about 60 nA. It empties the turning node between recharges, because the
+* leakage of xmturn otherwise reaches the hold and cancels the bleed.
+
+* hold capacitor
+xchold VDD HOLD cap_cmim w=23u l=23u
+* returned to VDD for the power-up state
+xcwire HOLD VSS cparasitic c=10f
+
+* steady bleed and fast release
+xmbleed HOLD slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u
+* one 25 nA unit
+xmfast HOLD FASTB fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
+* release switch
+xmfastsrc fastsrc slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=8
+* 200 nA
+
+* hold clamp
+xmc1 clampd HOLD tailc VDD sg13_lv_pmos w=1u l=0.5u
+* hold side
+xmc2 clampout CLREF tailc VDD sg13_lv_pmos w=8u l=0.5u
+* 8 times wider for the clamp offset
+xmcn2 clampd clampd VSS VSS sg13_lv_nmos w=1u l=0.5u
+* comparator load diode
+xmcn1 clampout clampd VSS VSS sg13_lv_nmos w=1u l=0.5u
+* comparator load output
+* The comparator output idles near its tail node (about 0.83 V), which
+* would leave the pull-up half on, so it is buffered to full swing.
+xmbufp1 clampmid clampout VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xmbufn1 clampmid clampout VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* long L limits the crowbar current at the idle level
+xmbufp2 clampgate clampmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmbufn2 clampgate clampmid VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpull x clampgate VDD VDD sg13_lv_pmos w=1u l=0.13u
+* sources more than the 28 uA surplus with the gate at VSS
+
+.ends agc_valley_track
+
+
+.subckt agc_detector VDD VSS INP INN REFP REFN RPK RVL IB VC
+
+* bias
+* The bias current goes straight into the diode of the peak loop, and the
+* rest of the block mirrors from that diode (32 um wide for 10 uA).
+xmnp0 pbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
+* 2 uA into the PMOS diode
+xmp0 pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u m=2
+* 1 uA units
+xmibvalley ibvalley pbias VDD VDD sg13_lv_pmos w=2u l=1u m=10
+* 10 uA for the valley loop
+xmnp3 vcbias IB VSS VSS sg13_lv_nmos w=1.5u l=2u
+* about 1 uA into the rate diode, set for 70 mV/us saturated gain-down
+xmp3 vcbias vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=10
+* 100 nA units for the gain-down rates
+xmpn3 upbias vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
+* 100 nA into the gain-up diode
+xmn3 upbias upbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=12
+* 8 nA units for the gain-up rate
+
+* detectors
+xpeak VDD VSS INP INN RPK vpk vpk REFP fast IB agc_peak_track
+xvalley VDD VSS INP INN RVL vvl vvl REFN fastb ibvalley agc_valley_track
+
+* DDA, NMOS pair on the peak hold
+* Every pair drain sees a diode, so a saturated error can not starve one
+* side of a pair and corrupt the fast threshold. Each pair is compared with
+* itself, so the two tail currents need not match.
+xmdtn dtailn IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
+* 2 uA
+xmdn1 peakbranch vpk dtailn VSS sg13_lv_nmos w=4u l=1u
+* weak inversion, gm/ID about 20, sets the fast threshold
+xmdn2 refpbranch REFP dtailn VSS sg13_lv_nmos w=4u l=1u
+* matched to xmdn1
+xmdpd1 peakbranch peakbranch VDD VDD sg13_lv_pmos w=2u l=1u
+* peak branch diode
+xmdpd2 refpbranch refpbranch VDD VDD sg13_lv_pmos w=2u l=1u
+* REFP branch diode
+xmdpf refpflip refpbranch VDD VDD sg13_lv_pmos w=2u l=1u
+* REFP branch turned over
+xmdnf refpflip refpflip VSS VSS sg13_lv_nmos w=2u l=1u
+* REFP branch as a sink
+
+* DDA, PMOS pair on the valley hold
+xmdtp dtailp pbias VDD VDD sg13_lv_pmos w=2u l=1u m=2
+* 2 uA
+xmdp1 valleybranch vvl dtailp VDD sg13_lv_pmos w=4u l=1u
+* gm/ID about 20
+xmdp2 refnbranch REFN dtailp VDD sg13_lv_pmos w=4u l=1u
+* matched to xmdp1
+xmdnd1 valleybranch valleybranch VSS VSS sg13_lv_nmos w=2u l=1u
+* valley branch diode
+xmdnd2 refnbranch refnbranch VSS VSS sg13_lv_nmos w=2u l=1u
+* REFN branch diode
+xmdnv valleyflip valleybranch VSS VSS sg13_lv_nmos w=2u l=1u
+* valley branch turned over
+xmdpv valleyflip valleyflip VDD VDD sg13_lv_pmos w=2u l=1u
+* valley branch as a source
+
+* balance node, high while too strong
+xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=2u l=1u
+xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=2u l=1u
+xmerr3 err refpflip VSS VSS sg13_lv_nmos w=2u l=1u
+xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=2u l=1u
+* unit copies of the four branches
+xcerr err VSS cparasitic c=5f
+
+* fast threshold node
+* Three copies of the same branches against 2.5 uA, so the fast threshold
+* (about 30 mV of DDA error) moves with the pair offsets and the trim.
+xmthr1 thr peakbranch VDD VDD sg13_lv_pmos w=2u l=1u m=3
+xmthr2 thr valleyflip VDD VDD sg13_lv_pmos w=2u l=1u m=3
+xmthr3 thr refpflip VSS VSS sg13_lv_nmos w=2u l=1u m=3
+xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=2u l=1u m=3
+* three copies of each branch
+xmthr thr IB VSS VSS sg13_lv_nmos w=2u l=2u m=5
+* 2.5 uA threshold
+xcthr thr VSS cparasitic c=5f
+
+* error decisions
+xminvp1 weak err VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xminvn1 weak err VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* L=0.5 keeps the crowbar current low while err settles mid-rail
+xminvp3 fastb thr VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xminvn3 fastb thr VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* same as the balance inverter
+xminvp4 fast fastb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xminvn4 fast fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcfast fast VSS cparasitic c=10f
+xcfastb fastb VSS cparasitic c=10f
+
+* loop filter charge pump
+xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
+* about 100 nA, 10 mV/us slow gain-down
+xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
+* on while too strong
+xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
+* about 600 nA, adds 60 mV/us while fast
+xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
+* on beyond the fast threshold
+xmupsw VC weak upsrc VSS sg13_lv_nmos w=0.5u l=0.13u
+* on while too weak
+xmupsrc upsrc upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
+* about 8 nA, 1 mV/us gain-up
+
+* loop capacitor
+xcloop VC VSS cap_cmim w=81u l=81u
+* 9.8 pF, sets every VC rate with the mirror units above
+xcvc VC VSS cparasitic c=20f
+
+.ends agc_detector
