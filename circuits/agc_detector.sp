@@ -9,8 +9,9 @@ xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
 * 10 uA diode in 0.5 uA units, gm/ID about 20 for low tail headroom
 xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
 * 14 uA tail, pair A
-xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.98u l=2u m=28
-* 14 uA tail, pair B, 1% narrower (set at typical) because it works at 0.1 V more drain voltage
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.9u l=2u m=28
+* 13.3 uA tail, pair B. It is 5% short of pair A on purpose, which lifts the
+* held level and offsets the recharge deficit at 20 MHz (set at typical).
 xmtailc tailc IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
 * 2 uA clamp comparator tail
 xmsmall small IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
@@ -38,7 +39,7 @@ xmp2 d2 mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
 * mirror input, small drain area on the gate node side
 xmp1 x mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
 * mirror output, matched to xmp2
-xmfollow VDD d2 mirror VSS sg13_lv_nmos w=3.5u l=0.5u
+xmfollow VDD d2 mirror VSS sg13_lv_nmos w=10u l=0.5u
 * level shift, sets the drain voltage of xmp2
 xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
 * 4 uA, keeps the mirror pole near 400 MHz
@@ -91,8 +92,9 @@ xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
 * 10 uA diode in 0.5 uA units
 xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
 * 14 uA tail, pair A
-xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.88u l=2u m=28
-* 14 uA tail, pair B, 6% narrower (set at typical) because it works at 0.2 V more drain voltage
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.7u l=2u m=28
+* 12 uA tail, pair B. It is 15% short of pair A on purpose, for the same
+* reason as in the peak loop and for its higher drain voltage (set at typical).
 xmsmall slowbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
 * 0.5 uA into the slow-current diode
 xmslowp slowbias slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=37
@@ -129,8 +131,8 @@ xmp2 d2 mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
 * mirror input, level-shifted as in the peak loop
 xmp1 x mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
 * mirror output
-xmfollow VDD d2 mirror VSS sg13_lv_nmos w=12u l=0.5u
-* level shift
+xmfollow VDD d2 mirror VSS sg13_lv_nmos w=36u l=0.5u
+* level shift, wider than in the peak loop to match its higher mirror current
 xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
 * 4 uA, keeps the mirror pole near 400 MHz
 
@@ -197,14 +199,14 @@ xmp0 pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u m=2
 * 1 uA units
 xmibvalley ibvalley pbias VDD VDD sg13_lv_pmos w=2u l=1u m=10
 * 10 uA for the valley loop
-xmnp3 vcbias IB VSS VSS sg13_lv_nmos w=1.5u l=2u
-* about 1 uA into the rate diode, set for 70 mV/us saturated gain-down
+xmnp3 vcbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=2
+* about 1.3 uA into the rate diode (the copy works at a higher drain voltage than the 0.5 uA units), sets every VC rate
 xmp3 vcbias vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=10
-* 100 nA units for the gain-down rates
+* about 135 nA units for the gain-down rates
 xmpn3 upbias vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
-* 100 nA into the gain-up diode
+* about 135 nA into the gain-up diode
 xmn3 upbias upbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=12
-* 8 nA units for the gain-up rate
+* about 12 nA units for the gain-up rate
 
 * detectors
 xpeak VDD VSS INP INN RPK vpk vpk REFP fast IB agc_peak_track
@@ -279,17 +281,17 @@ xcfastb fastb VSS cparasitic c=10f
 
 * loop filter charge pump
 xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
-* about 100 nA, 10 mV/us slow gain-down
+* one unit, about 14 mV/us slow gain-down
 xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on while too strong
-xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
-* about 600 nA, adds 60 mV/us while fast
+xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=4
+* four units, adds about 55 mV/us while fast
 xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on beyond the fast threshold
 xmupsw VC weak upsrc VSS sg13_lv_nmos w=0.5u l=0.13u
 * on while too weak
 xmupsrc upsrc upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
-* about 8 nA, 1 mV/us gain-up
+* about 12 nA, 1.3 mV/us gain-up
 
 * loop capacitor
 xcloop VC VSS cap_cmim w=81u l=81u
