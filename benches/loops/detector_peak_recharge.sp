@@ -6,9 +6,10 @@ vdetector_peak_recharge_ref detector_peak_recharge_ref 0 dc 0.6
 vdetector_peak_recharge_clamp detector_peak_recharge_clamp 0 dc 0.8
 vdetector_peak_recharge_fast detector_peak_recharge_fast 0 dc 0
 
-* carrier held at its positive peak, 200 mV differential
-vdetector_peak_recharge_inp detector_peak_recharge_inp 0 dc 0.75
-vdetector_peak_recharge_inn detector_peak_recharge_inn 0 dc 0.55
+* carrier held at its positive peak, 150 mV differential
+* At DC the loop settles above its 20 MHz reading, so 150 mV keeps the hold off the clamp at every corner.
+vdetector_peak_recharge_inp detector_peak_recharge_inp 0 dc 0.725
+vdetector_peak_recharge_inn detector_peak_recharge_inn 0 dc 0.575
 
 * hold load
 idetector_peak_recharge_load detector_peak_recharge_out 0 dc 25n

@@ -1,0 +1,27 @@
+* funask stability: loop gains by series voltage injection, every loop broken once
+vsup vdd 0 {vdd}
+
+* the detector fragments use the track loops inside agc_detector
+.include $ROOT/circuits/agc_detector.sp
+
+.include $ROOT/benches/loops/offset_max.sp
+.include $ROOT/benches/loops/offset_min.sp
+.include $ROOT/benches/loops/cmfb_offset.sp
+.include $ROOT/benches/loops/cmfb_fixed.sp
+.include $ROOT/benches/loops/detector_peak_recharge.sp
+.include $ROOT/benches/loops/detector_peak_attack.sp
+.include $ROOT/benches/loops/detector_valley_recharge.sp
+.include $ROOT/benches/loops/detector_valley_attack.sp
+
+.control
+ac dec 20 1k 10g
+wrdata loop_offset_max.txt real(v(offset_max_out)) imag(v(offset_max_out)) real(v(offset_max_in)) imag(v(offset_max_in))
+wrdata loop_offset_min.txt real(v(offset_min_out)) imag(v(offset_min_out)) real(v(offset_min_in)) imag(v(offset_min_in))
+wrdata loop_cmfb_offset.txt real(v(cmfb_offset_out)) imag(v(cmfb_offset_out)) real(v(cmfb_offset_in)) imag(v(cmfb_offset_in))
+wrdata loop_cmfb_fixed.txt real(v(cmfb_fixed_out)) imag(v(cmfb_fixed_out)) real(v(cmfb_fixed_in)) imag(v(cmfb_fixed_in))
+wrdata loop_detector_peak_recharge.txt real(v(detector_peak_recharge_out)) imag(v(detector_peak_recharge_out)) real(v(detector_peak_recharge_in)) imag(v(detector_peak_recharge_in))
+wrdata loop_detector_peak_attack.txt real(v(detector_peak_attack_out)) imag(v(detector_peak_attack_out)) real(v(detector_peak_attack_in)) imag(v(detector_peak_attack_in))
+wrdata loop_detector_valley_recharge.txt real(v(detector_valley_recharge_out)) imag(v(detector_valley_recharge_out)) real(v(detector_valley_recharge_in)) imag(v(detector_valley_recharge_in))
+wrdata loop_detector_valley_attack.txt real(v(detector_valley_attack_out)) imag(v(detector_valley_attack_out)) real(v(detector_valley_attack_in)) imag(v(detector_valley_attack_in))
+.endc
+.end
