@@ -33,7 +33,7 @@ print v(xrx.vc)
 noise v(xrx.outp,xrx.outn) vsigp lin 1 20meg 20meg 1
 setplot noise1
 print all > contributors.txt
-let input_nv = inoise_spectrum[0]*1e9
+let input_nv = inoise_spectrum*1e9
 echo "input_nv = $&input_nv"
 .endc
 .end

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each failure met while building the receiver, with its cause and the fix that went in. A failure
+that is still open says so, and its row stands in ``signoff/pending``.
+
+VGA
+---
+
+Dump-line source four times too large
+   The PMOS source of the dump line was three units of the 10 uA line, 30 uA instead of 7.5 uA,
+   which gave 1.3 mA and a -22 dB VGA. It was resized to 7.5 uA.
+
+Gain-control tails out of headroom
+   The VC converter tails hung on the gm/ID 5 bias line and saturated above VC of about 0.3 V, so
+   the gain range collapsed to 26 dB. A second PMOS bias line at gm/ID 15 and wider input devices
+   restored it.
+
+Exponential core out of weak inversion
+   At W = 10 um and 6 uA the core's effective slope factor grew and the dB law bent. The core was
+   widened to 40 um.
+
+Compressive dB law near maximum gain
+   The pair's gm/ID falls and its gds grows with current. Dump sinks at 1.3 times the signal share
+   raise the diode current as the gain falls, which straightens the law.
+
+Offset loop corner at 2.1 MHz
+   The auxiliary pairs ran at gm/ID 20 against 2.4 pF. They now run at gm/ID 10 against 9.6 pF,
+   which puts the corner at 339 kHz (typical) and 948 kHz (slow, 0 C).
+
+CMFB loop gain read -3.9 dB above 10 MHz
+   A capacitive divider between the CMFB diode and the sink gates lets the injected voltage through
+   around the loop. 0.1 pF on the diode node brings it below -10 dB.
+
+Maximum gain 33 dB at the fast corner
+   5% more bleed current brings it to 34.0 dB, at an output common mode of 0.79 V.
+
+Stage 1 clips at large input (open in the first cut)
+   Tail steering leaves the stage-1 pair in weak inversion at low gain, with about 60 mV of linear
+   range, so a 200 mV input at low gain comes out 20% distorted. The flattened output has a
+   fundamental above its peak, so the AGC, which holds the peak, leaves the fundamental 0.5 to
+   0.9 dB high at 200 mV.
+
+Output common mode follows VDD (open in the first cut)
+   Diode loads put the VGA's output common mode at VDD less a PMOS VSG, 0.46 to 0.57 V at the slow
+   corner, against the fixed-gain stage's 0.55 V floor.
+
+Fixed-gain stage, rectifier and comparator
+------------------------------------------
+
+Fixed-gain output common mode spread over corners
+   A 10 uA current into an rsil reference moved the output common mode from 0.57 to 0.79 V, because
+   the rsil spread and temperature coefficient go straight into it. A VDD divider with 5 uA
+   injected makes the VDD and rsil errors cancel, 0.667 to 0.683 V.
+
+VTH 30% low
+   The second pair of the VTH replica had its drain on VDD. The 0.6 V VDS difference at L = 0.5 um
+   acted as 24 mV of input offset. A PMOS diode on that drain, as in the main pair, fixed it.
+
+VTH against ENV moves with the standing current
+   With a standing current in the full-wave sum, ENV carries it once and the one-sided replica
+   carries it whole. Long-channel sinks, tails and low-current mirrors (L = 2 um) shrank the
+   effect, and the ratio only just stays within 10% at the slow and fast corners.
+
+ENV cut by a mirror pole
+   L = 2 um on the 10 uA PMOS drain diodes put a pole near 60 MHz and cut ENV by 7%. Those mirrors
+   went back to L = 1 um.
+
+ENV pole at 2.3 MHz
+   The 100 kohm rsil's own capacitance, about 0.35 pF, is most of the filter. The cmim was cut to
+   5 um by 5 um. The pole now spans 2.95 to 5.17 MHz from slow to fast, a little wider than the
+   3 to 5 MHz window (open).
+
+Comparator hysteresis
+   A cross-coupled ratio of 1.5 gave 15% hysteresis and 1.3 gave 7.5%. 1.37 gives 28.6 mV, 10.2%
+   of the carrier-on ENV level.
+
+Measure named like a node
+   A ``meas`` result named ``env`` made later measures on ``v(env)`` return 0 in ngspice. Measure
+   names now differ from node names.
+
+AGC detector and trim DAC
+-------------------------
+
+Hold offset from a PMOS mirror near triode
+   The surplus node idles at VDD - 0.2 V, so the mirror's output worked near triode and left 40 to
+   60 mV of hold offset. A source follower now level-shifts the mirror gate so that both devices
+   see about 0.2 V.
+
+Valley loop offset of 225 mV
+   An NMOS surplus diode at 0.2 V starved the pair drains. The valley loop now uses the same PMOS
+   surplus structure as the peak loop, with one NMOS turn-over mirror.
+
+No tail headroom for the valley pair
+   An NMOS pair at 0.4 to 0.6 V inputs leaves about 0.15 V for its tail. Matched PMOS followers in
+   their own wells lift both inputs by 0.33 V.
+
+Valley hold stuck low after an overshoot
+   Leakage of the short-channel turn-over mirror, times its ratio, cancelled the 25 nA bleed. The
+   ratio was changed and a 60 nA sink added on the turn node.
+
+Clamp and bleed dead after power-up
+   The 25 nA bias line carried about 6 pF of gate and took microseconds to come up. A separate
+   2 uA PMOS bias line now drives the large gates, and the 25 nA line drives small unit devices.
+
+Fast-release threshold disturbed by a saturated DDA
+   The error node drove a pair drain into triode and moved tail current into the branch that the
+   threshold copies. Every pair drain now goes into a diode, and the error and threshold signals
+   are mirror copies only.
+
+Current ratios off by up to two in weak inversion
+   A 1.5 um device against 2 um units gave the wrong ratio through the narrow-width effect. Ratios
+   are now built from equal-width units.
+
+Valley clamp pull-up half on
+   The clamp comparator's output idled near 0.83 V. A two-inverter buffer now drives the pull-up.
+
+Holds read 40 to 46 mV low at 20 MHz (worked round, open)
+   The rectifying node wakes up slowly each cycle, so with the 30 mV/us bleed the holds fell short.
+   The second pairs' tails are set 5% (peak) and 15% (valley) short at typical to cancel it. This
+   pushed the clamps out to +94 and -182 mV against the 60 mV budget, and the track loops fall
+   short of 200 MHz at the slow corner. A clamp inside the track loop is the intended fix.
+
+Receiver and benches
+--------------------
+
+Recharge fragments on the clamp at the fast corner
+   With 200 mV of DC input the peak and valley track loops settle above their 20 MHz reading and,
+   at the fast corner, onto the clamp, where the loop gain is below one and no phase margin can be
+   read. The recharge fragments now hold 150 mV of DC input, which keeps the holds off the clamp
+   at all three corners.
