@@ -13,9 +13,9 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* carrier amplitude in V differential peak: 20 mV, +1 dB at 10 us, +20 dB at 16 us, off 26 to 30 us
-vamp amplitude 0 pwl(0 0.02 10u 0.02 10.02u 0.02244 16u 0.02244 16.02u 0.2244
-+ 26u 0.2244 26.02u 0 30u 0 30.02u 0.2244)
+* carrier amplitude in V differential peak: 20 mV, +1 dB at 14 us, +20 dB at 20 us, off 30 to 34 us
+vamp amplitude 0 pwl(0 0.02 14u 0.02 14.02u 0.02244 20u 0.02244 20.02u 0.2244
++ 30u 0.2244 30.02u 0 34u 0 34.02u 0.2244)
 
 * mixer output, 0.65 V common mode, 100 ohm and 1 pF a pin
 bsigp sigp 0 v=0.65 + 0.5*v(amplitude)*sin(2*pi*20e6*time)
@@ -34,7 +34,7 @@ ctp tp 0 10p
 
 .control
 save v(xrx.outp) v(xrx.outn) v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
-tran 1n 31.1u 0 1n
+tran 1n 35.1u 0 1n
 wrdata holds.txt v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
 let vod = v(xrx.outp) - v(xrx.outn)
 wrdata attack.txt vod

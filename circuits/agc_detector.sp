@@ -280,8 +280,10 @@ xcfast fast VSS cparasitic c=10f
 xcfastb fastb VSS cparasitic c=10f
 
 * loop filter charge pump
-xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
-* one unit, about 14 mV/us slow gain-down
+xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
+* a third of a unit, about 5 mV/us slow gain-down
+* The VGA law reaches 150 dB/V near VC = 0.45 V, and 5 mV/us keeps the gain
+* falling slower there than the 30 mV/us bleed lets the holds follow.
 xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on while too strong
 xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=4

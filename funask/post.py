@@ -18,11 +18,11 @@ BIT_S = 1e-6
 MAX_LATENCY_S = 0.45e-6
 
 # attack bench timing, as in benches/attack.sp
-SMALL_STEP_S = 10e-6
-LARGE_STEP_S = 16e-6
-ZERO_RUN_END_S = 30e-6
+SMALL_STEP_S = 14e-6
+LARGE_STEP_S = 20e-6
+ZERO_RUN_END_S = 34e-6
 EDGE_SKIP_S = 0.1e-6
-ATTACK_END_S = 31e-6
+ATTACK_END_S = 35e-6
 
 
 def run_folder():

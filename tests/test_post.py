@@ -44,7 +44,7 @@ def test_amplitude_figures(tmp_path, capsys):
 
 
 def test_attack_figures(tmp_path, capsys):
-    times = np.arange(0, 32e-6, 0.5e-9)
+    times = np.arange(0, 36e-6, 0.5e-9)
     amplitude = np.full_like(times, 0.2)
     small = (times >= post.SMALL_STEP_S) & (times < post.LARGE_STEP_S)
     amplitude[small] = 0.2 * 10 ** (-0.2 / 20)
