@@ -8,7 +8,8 @@ all: test
 
 # main job: decode the pattern at 20 mV, typical corner
 pattern:
-	signoff sim $(CONFIG) pattern --corner $(TYPICAL) --at vin=0.02
+	signoff sim $(CONFIG) pattern --corner $(TYPICAL) --at vin=0.02 --samples 0
+	cat build/signoff/funask.sim.pattern/spec/pattern/$(TYPICAL)_vin_0.02/post.log
 
 # the test command that CI runs
 check: test signoff

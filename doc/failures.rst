@@ -35,15 +35,35 @@ CMFB loop gain read -3.9 dB above 10 MHz
 Maximum gain 33 dB at the fast corner
    5% more bleed current brings it to 34.0 dB, at an output common mode of 0.79 V.
 
-Stage 1 clips at large input (open in the first cut)
-   Tail steering leaves the stage-1 pair in weak inversion at low gain, with about 60 mV of linear
-   range, so a 200 mV input at low gain comes out 20% distorted. The flattened output has a
-   fundamental above its peak, so the AGC, which holds the peak, leaves the fundamental 0.5 to
-   0.9 dB high at 200 mV.
+Stage 1 clips at large input
+   In the first cut, tail steering left the stage-1 pair in weak inversion at low gain, with about
+   60 mV of linear range, so a 200 mV input at low gain came out 20% distorted. The flattened
+   output has a fundamental above its peak, so the AGC, which holds the peak, left the fundamental
+   0.87 dB high at 200 mV and 1.3 dB high after the attack bench's zero run. Stage 1 now has a
+   parallel rsil-degenerated pair fed by the dump current, which carries the signal at low gain
+   (2 to 4% compression at 200 mV over the corners, block runs).
 
-Output common mode follows VDD (open in the first cut)
-   Diode loads put the VGA's output common mode at VDD less a PMOS VSG, 0.46 to 0.57 V at the slow
-   corner, against the fixed-gain stage's 0.55 V floor.
+Output common mode follows VDD
+   In the first cut, diode loads put the VGA's output common mode at VDD less a PMOS VSG, 0.46 to
+   0.57 V at the slow corner, against the fixed-gain stage's 0.55 V floor. Every stage load is now
+   rsil to a common NMOS diode, with PMOS sources a few uA above the sinks, so the common mode is
+   set from VSS (0.61 to 0.67 V over the corners).
+
+Gain law bends (open)
+   The low-gain path takes over about 7 dB above the 200 mV operating point, and the hand-over
+   bends the law. The local slope runs from 36 dB/V near maximum gain to about 180 dB/V near
+   VC = 0.45 V, and the law deviates 4.9 to 6.7 dB from a straight line. An attenuator ladder in
+   front of interpolated stage-1 taps would give a straight law with the same linearity, and is
+   the next step.
+
+Subtraction sink current
+   Four 0.15 um by 10 um NMOS in series carried 38 nA where hand sizing expected far less (narrow
+   width effect). One 0.2 um by 10 um device, sized by simulation, gives about 0.2 uA.
+
+Load mirrors 7% low
+   L = 0.5 um load mirrors left stage 2 with 1.5 uA of excess current, so its output fell to
+   0.43 V and stage 3's tail went into triode. The PMOS sources now give about 8 uA of excess a
+   side.
 
 Fixed-gain stage, rectifier and comparator
 ------------------------------------------
@@ -123,6 +143,24 @@ Holds read 40 to 46 mV low at 20 MHz (worked round, open)
 
 Receiver and benches
 --------------------
+
+Loop over-cuts after a 1 dB step (open)
+   With the second-cut VGA the slow gain-down of 14 mV/us met a law slope of 150 dB/V, about
+   2 dB/us, faster than the holds bleed (1.3 dB/us at 200 mV), and the amplitude fell 1.0 dB
+   below target after a 1 dB step at typical. The slow gain-down source went from L = 2 um to
+   6 um (about 5 mV/us), which brings it to -0.36 dB at typical. Doubling the fast release
+   (16 units) gave the same figures at all three corners, so the release rate is not what limits
+   it. The remaining 0.25 dB of over-cut and the -0.1 to -0.8 dB static error (the holds read high
+   at the fast corner) keep ``agc_loop_damping`` open.
+
+No scalar index in ngspice
+   ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The
+   noise bench reads the scalar directly.
+
+Detector fragments need the whole detector file
+   The loop fragments use the track-loop subcircuits inside ``agc_detector.sp``, which signoff
+   does not supply unless the deck instantiates ``agc_detector`` itself. The stability deck
+   includes the file, so it simulates the schematic until the detector is drawn.
 
 Recharge fragments on the clamp at the fast corner
    With 200 mV of DC input the peak and valley track loops settle above their 20 MHz reading and,
