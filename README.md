@@ -93,7 +93,7 @@ VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV:
 ## Set-up
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy, scipy and pytest (matplotlib for the plots), GNU make and `signoff`, the sign-off
+with numpy and pytest (matplotlib for the plots), GNU make and `signoff`, the sign-off
 command installed on the design machines. signoff runs every bench at the three corners and
 judges each figure against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
