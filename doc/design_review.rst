@@ -71,7 +71,8 @@ names its run.
      - CI time of 22 to 33 minutes on 8 cores, half of it the trim row.
      - loses margin
      - Faults aimed at rows without samples, the tester's search starting from its predicted code.
-     - CI prints its own wall time.
+     - CI prints its own wall time: 1566 s on 8 cores for the clean-clone run at commit ff54950,
+       with the trim and model benches not built yet.
    * - R9
      - Sizing tables, the model's event-free hysteresis and code search, and DRC and LVS of the
        drawn core were not covered.

@@ -39,7 +39,9 @@ Every block is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim, sized from 
 Every figure below is from the schematic (no layout is drawn yet), in runs of `signoff sim
 signoff/funask.toml BENCH --corner CORNER --at vin=VIN --samples 0` at commit 7f4aa0f, one bench at
 one corner, and for loop_error_sigma the same amplitude run with its 20 mismatch samples. The
-corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 0 C).
+corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 0 C). The CI
+run of `.ci/run` on a clean clone at commit ff54950 (`signoff run` whole, SIGNOFF OPEN, 1566 s
+wall time on 8 cores) gave the same figures.
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
