@@ -37,14 +37,14 @@ def read_wrdata(path, columns):
     return x, [table[:, 2 * index + 1] for index in range(columns)]
 
 
-def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("time and value arrays differ in shape or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+def _check_trace(x, v, value_type=float, shortest=2):
+    x = np.asarray(x, dtype=float)
+    v = np.asarray(v, dtype=value_type)
+    if x.ndim != 1 or x.shape != v.shape or x.size < shortest:
+        raise MeasurementError("axis and value arrays differ in shape or are too short")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(v))):
         raise MeasurementError("trace holds a value that is not finite")
-    return t, v
+    return x, v
 
 
 # bit decisions
@@ -150,12 +150,7 @@ def phase_margin(frequency, loop_gain):
     T is the return ratio of a negative-feedback loop, so it is near positive real at low
     frequency.  Returns the margin and the frequency of the crossing that sets it.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 3:
-        raise MeasurementError("frequency and loop gain differ in shape or are too short")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
-        raise MeasurementError("loop gain holds a value that is not finite")
+    frequency, loop_gain = _check_trace(frequency, loop_gain, complex, shortest=3)
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("frequency axis not rising")
     magnitude = np.abs(loop_gain)

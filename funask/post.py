@@ -20,6 +20,7 @@ MAX_LATENCY_S = 0.45e-6
 # attack bench timing, as in benches/attack.sp
 SMALL_STEP_S = 14e-6
 LARGE_STEP_S = 20e-6
+ZERO_RUN_START_S = 30e-6
 ZERO_RUN_END_S = 34e-6
 EDGE_SKIP_S = 0.1e-6
 ATTACK_END_S = 35e-6
@@ -40,7 +41,7 @@ def pattern(folder):
     t, (data, envelope, supply) = measure.read_wrdata(folder / "pattern.txt", 3)
     threshold = float(np.median(supply)) / 2
     sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(PATTERN), 0.5, 0.0)
-    if "".join(map(str, sent)) != PATTERN:
+    if list(sent) != measure.parse_bits(PATTERN):
         raise measure.MeasurementError("the bench's envelope does not carry the pattern " + PATTERN)
     decided, latency = measure.decide_bits(
         t, data, FIRST_BIT_S, BIT_S, len(PATTERN), threshold, MAX_LATENCY_S)
@@ -66,9 +67,9 @@ def attack(folder):
     np.savetxt(folder / "attack_amplitude.txt", np.column_stack([times, error]),
                header="time_s error_db")
     small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, LARGE_STEP_S)
-    on = times < ZERO_RUN_END_S - 4e-6
+    on = times < ZERO_RUN_START_S
     settle = measure.settle_time(times[on], error[on], LARGE_STEP_S, 1.0)
-    low, _ = measure.window_extremes(times, error, LARGE_STEP_S, ZERO_RUN_END_S - 4e-6)
+    low, _ = measure.window_extremes(times, error, LARGE_STEP_S, ZERO_RUN_START_S)
     run_low, run_high = measure.window_extremes(
         times, error, ZERO_RUN_END_S + EDGE_SKIP_S, ZERO_RUN_END_S + BIT_S)
     emit("small_low_db", small_low)
@@ -88,11 +89,11 @@ def read_assignments(path):
             continue
         name, separator, value = line.rpartition(" = ")
         try:
+            if not separator:
+                raise ValueError
             values[name.strip()] = float(value)
         except ValueError:
             raise measure.MeasurementError(f"{path}: unreadable line {line[:60]!r}") from None
-        if not separator:
-            raise measure.MeasurementError(f"{path}: unreadable line {line[:60]!r}")
     return values
 
 
