@@ -1,17 +1,8 @@
 * funask attack: settled at 20 mV, a 1 dB step, a 20 dB step, then a four-bit zero run
 .include $ROOT/circuits/funask_rx.sp
 
-* supply, bias and references, ramped together
-vsup vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias pwl(0 0 1u 10u)
-vrefp refp 0 pwl(0 0 1u 0.8)
-vrefn refn 0 pwl(0 0 1u 0.4)
-
-* trim at no correction
-vt3 trim3 0 pwl(0 0 1u {vdd})
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+* supply ramp, bias, references, trim at 1000
+.include $ROOT/benches/receiver_ramp.sp
 
 * carrier amplitude in V differential peak: 20 mV, +1 dB at 14 us, +20 dB at 20 us, off 30 to 34 us
 vamp amplitude 0 pwl(0 0.02 14u 0.02 14.02u 0.02244 20u 0.02244 20.02u 0.2244
@@ -25,12 +16,8 @@ rsn sign inn 100
 cpp inp 0 1p
 cpn inn 0 1p
 
-xrx vdd 0 inp inn refp refn ibias trim3 trim2 trim1 trim0 data tp funask_rx
-
-* pin loads
-cdata data 0 100f
-rtp tp 0 10meg
-ctp tp 0 10p
+* receiver with its DATA and TP loads
+.include $ROOT/benches/receiver_pins.sp
 
 .control
 save v(xrx.outp) v(xrx.outn) v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)

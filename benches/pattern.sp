@@ -2,17 +2,8 @@
 .param vin=0.02
 .include $ROOT/circuits/funask_rx.sp
 
-* supply, bias and references, ramped together
-vsup vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias pwl(0 0 1u 10u)
-vrefp refp 0 pwl(0 0 1u 0.8)
-vrefn refn 0 pwl(0 0 1u 0.4)
-
-* trim at no correction
-vt3 trim3 0 pwl(0 0 1u {vdd})
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+* supply ramp, bias, references, trim at 1000
+.include $ROOT/benches/receiver_ramp.sp
 
 * carrier envelope: 2 us idle, 12 bits preamble, then 1011000011010011 at 1 Mb/s, 20 ns edges
 venv envelope 0 pwl(0 0 3u 0 3.02u 1 16u 1 16.02u 0 17u 0 17.02u 1 19u 1 19.02u 0 23u 0 23.02u 1
@@ -28,12 +19,8 @@ rsn sign inn 100
 cpp inp 0 1p
 cpn inn 0 1p
 
-xrx vdd 0 inp inn refp refn ibias trim3 trim2 trim1 trim0 data tp funask_rx
-
-* pin loads
-cdata data 0 100f
-rtp tp 0 10meg
-ctp tp 0 10p
+* receiver with its DATA and TP loads
+.include $ROOT/benches/receiver_pins.sp
 
 .control
 save v(data) v(envelope) v(vdd) i(vsup)

@@ -118,7 +118,7 @@ start-up plots from a bench's run folder.
 | Path | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, and the top `funask_rx.sp` |
-| `benches/` | ngspice decks: pattern, amplitude, attack, noise, stability, and the loop fragments in `benches/loops/` |
+| `benches/` | ngspice decks: pattern, amplitude, attack, noise, stability, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`) and the loop fragments in `benches/loops/` |
 | `funask/` | gm/ID table generator, measurements (bit decisions, per-cycle amplitude, settling, phase margin), bench post-processing, plots |
 | `tables/` | gm/ID, ft, intrinsic gain and FO4 delay tables at the three corners (generated) |
 | `tests/` | pytest cases, inputs in `tests/cases/`, the planted fault in `tests/faults/` |
