@@ -182,6 +182,7 @@ xmbufn1 clampmid clampout VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * long L limits the crowbar current at the idle level
 xmbufp2 clampgate clampmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmbufn2 clampgate clampmid VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter, drives only the pull-up gate
 xmpull x clampgate VDD VDD sg13_lv_pmos w=1u l=0.13u
 * sources more than the 28 uA surplus with the gate at VSS
 

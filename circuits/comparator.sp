@@ -26,11 +26,11 @@ xmpb  OA PA VDD VDD sg13_lv_pmos w=2u l=0.5u            $ 1:1
 
 * output buffer
 xmi1n O1 OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ small gate on the slow node
-xmi1p O1 OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xmi1p O1 OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u         $ twice the NMOS width for equal edges
 xmi2n O2 O1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u         $ fan-out 2
-xmi2p O2 O1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xmi2p O2 O1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u         $ twice the NMOS width
 xmi3n OUT O2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u        $ drives the 100 fF DATA load
-xmi3p OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+xmi3p OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u          $ twice the NMOS width
 
 * wire loads
 xwa   OA VSS cparasitic c=5f

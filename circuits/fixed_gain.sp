@@ -23,7 +23,7 @@ xrs   SP SN VSS rsil w=0.5u l=40u b=0                    $ 0.56k, sets +12 dB wi
 xmlp  OUTN PGL VDD VDD sg13_lv_pmos w=1.65u l=0.5u m=11  $ 55 uA at gm/ID 9, ro well above the 9.3k load
 xmln  OUTP PGL VDD VDD sg13_lv_pmos w=1.65u l=0.5u m=11  $ matched to xmlp
 xrlp  OUTP CMS VSS rsil w=0.5u l=668u b=0                $ 9.3k, about 90 MHz with 200 fF of load
-xrln  OUTN CMS VSS rsil w=0.5u l=668u b=0
+xrln  OUTN CMS VSS rsil w=0.5u l=668u b=0                $ matched to xrlp
 
 * common-mode loop
 xmc1  CD CMS SC VSS sg13_lv_nmos w=1.7u l=0.5u          $ gm/ID 12 at 10 uA
@@ -36,9 +36,9 @@ xmd2  PGD PGD VDD VDD sg13_lv_pmos w=1.65u l=0.5u m=2     $ 10 uA diode, 1:5.5 t
 * where VDD is low, and the two terms cancel to about 15 mV over the corners.
 xmr1  RD RD VDD VDD sg13_lv_pmos w=1.65u l=0.5u         $ 5 uA diode
 xmr2  REF RD VDD VDD sg13_lv_pmos w=1.65u l=0.5u        $ 5 uA copy
-xrra  VDD REF VSS rsil w=0.5u l=8740u b=0
-xrrb  REF VSS VSS rsil w=0.5u l=4950u b=0
-xcref REF VSS cap_cmim w=10u l=10u
+xrra  VDD REF VSS rsil w=0.5u l=8740u b=0               $ 122k upper leg
+xrrb  REF VSS VSS rsil w=0.5u l=4950u b=0               $ 69k lower leg, sets REF with the 5 uA
+xcref REF VSS cap_cmim w=10u l=10u                      $ 0.15 pF, filters supply noise on REF
 
 * wire loads
 xwp   OUTP VSS cparasitic c=10f

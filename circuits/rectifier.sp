@@ -33,7 +33,7 @@ xmpt  TP ES VDD VDD sg13_lv_pmos w=4u l=2u m=2          $ test point copy
 * envelope filter, pole near 4 MHz
 * The rsil's own capacitance is most of the filter, so the cmim is small.
 xrenv ENV VSS VSS rsil w=0.5u l=7290u b=0                $ 100k, ENV near 0.28 V at 200 mV
-xcenv ENV VSS cap_cmim w=5u l=5u
+xcenv ENV VSS cap_cmim w=5u l=5u                         $ 37 fF, with the rsil's own capacitance sets the pole
 
 * test point level
 xrtp  TP VSS VSS rsil w=0.5u l=13110u b=0                $ 1.8 times xrenv, TP near 0.5 V at 200 mV
@@ -44,17 +44,17 @@ xrtp  TP VSS VSS rsil w=0.5u l=13110u b=0                $ 1.8 times xrenv, TP n
 xmsn  SD IB VSS VSS sg13_lv_nmos w=3u l=2u            $ 5 uA
 xmsd  SD SD VDD VDD sg13_lv_pmos w=2u l=1u              $ 5 uA diode
 xmsc  QA SD VDD VDD sg13_lv_pmos w=2u l=1u              $ 5 uA injected
-xrqa  VDD QA VSS rsil w=0.5u l=8740u b=0
-xrqm  QA QB VSS rsil w=0.5u l=458u b=0
-xrqb  QB VSS VSS rsil w=0.5u l=4458u b=0
-xcq   QA VSS cap_cmim w=10u l=10u
+xrqa  VDD QA VSS rsil w=0.5u l=8740u b=0                $ 122k upper leg
+xrqm  QA QB VSS rsil w=0.5u l=458u b=0                  $ 6.4k, the replica's DC input
+xrqb  QB VSS VSS rsil w=0.5u l=4458u b=0                $ 62k lower leg
+xcq   QA VSS cap_cmim w=10u l=10u                       $ 0.15 pF, filters supply noise on the divider
 
 * half-scale replica of one side, DC input
 xmrt1 RSP IB VSS VSS sg13_lv_nmos w=3u l=2u           $ tail 5 uA
 xmrt2 RSN IB VSS VSS sg13_lv_nmos w=3u l=2u           $ tail 5 uA
 xmr1  RDA QA RSP VSS sg13_lv_nmos w=1.75u l=0.5u        $ half of xm1
 xmr2  RDB QB RSN VSS sg13_lv_nmos w=1.75u l=0.5u        $ half of xm2
-xrrs  RSP RSN VSS rsil w=0.5u l=4000u b=0
+xrrs  RSP RSN VSS rsil w=0.5u l=4000u b=0               $ 56k, twice the main degeneration at half current
 xmrp  RDA RDA VDD VDD sg13_lv_pmos w=2u l=1u            $ half of xmpa
 xmrc  RRA RDA VDD VDD sg13_lv_pmos w=2u l=1u            $ half of xmca
 xmrq  RDB RDB VDD VDD sg13_lv_pmos w=2u l=1u            $ half of xmpb, keeps the pair drains matched
@@ -64,7 +64,7 @@ xmro  RS RRA VSS VSS sg13_lv_nmos w=0.5u l=1u           $ half of xmoa
 xmrd  RS RS VDD VDD sg13_lv_pmos w=4u l=2u              $ half of xmpe
 xmrv  VTH RS VDD VDD sg13_lv_pmos w=4u l=2u              $ half of xmpf
 xrvth VTH VSS VSS rsil w=0.5u l=14580u b=0               $ twice xrenv for the half-scale current
-xcvth VTH VSS cap_cmim w=20u l=20u
+xcvth VTH VSS cap_cmim w=20u l=20u                       $ 0.6 pF, VTH carries no signal, so it is filtered hard
 
 * wire loads
 xwe   ENV VSS cparasitic c=10f

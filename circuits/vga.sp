@@ -30,7 +30,7 @@ xmref  dref ctla core VDD sg13_lv_pmos w=80u l=0.5u ng=8     $ deep weak inversi
 xmsig  nsig ctlb core VDD sg13_lv_pmos w=80u l=0.5u ng=8     $ matched to xmref
 xmir   dref IB VSS VSS sg13_lv_nmos w=1.3u l=1u              $ 6.5 uA, the signal current at VC = 0
 xmsh   core dref VSS VSS sg13_lv_nmos w=1u l=0.5u            $ takes the rest of the core current
-xcref  dref VSS cparasitic c=20f
+xcref  dref VSS cparasitic c=20f                             $ wire load, estimated
 
 * fermi core for stage 2, plain weak-inversion pair
 * The 9:1 width ratio puts the crossover just after the stage 1 pair has
