@@ -5,8 +5,9 @@ The receiver plan was reviewed before any circuit was drawn, by reviewers who ha
 specification and the plan. Each fault below came with a concrete failing case. The plan was
 fixed as shown, and no limit was eased. A second reading of the fixed plan added S1 to S3.
 
-Figures quoted here come from the runs listed under Results in the README, where each figure
-names its run.
+Receiver figures quoted here come from the runs listed under Results in the README. Detector
+figures come from block testbenches of the detector run in plain ngspice at typical while it was
+designed (those decks are not in the repository).
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,10 @@ Design failures
 Each failure met while building the receiver, with its cause and the fix that went in. A failure
 that is still open says so, and its row stands in ``signoff/pending``.
 
+Block figures in these notes come from block testbenches run in plain ngspice while each block was
+designed, at the corner named (those decks are not in the repository). Receiver figures come from
+``signoff sim`` runs of the benches named, on the schematic.
+
 VGA
 ---
 
@@ -148,10 +152,16 @@ Loop over-cuts after a 1 dB step (open)
    With the second-cut VGA the slow gain-down of 14 mV/us met a law slope of 150 dB/V, about
    2 dB/us, faster than the holds bleed (1.3 dB/us at 200 mV), and the amplitude fell 1.0 dB
    below target after a 1 dB step at typical. The slow gain-down source went from L = 2 um to
-   6 um (about 5 mV/us), which brings it to -0.36 dB at typical. Doubling the fast release
+   6 um (about 5 mV/us), which brings it to -0.36 dB at typical (4 um gave -0.57, -0.71 and
+   -1.37 dB at typical, slow and fast, and 6 um gives -0.36, -0.57 and -1.14). Doubling the fast release
    (16 units) gave the same figures at all three corners, so the release rate is not what limits
    it. The remaining 0.25 dB of over-cut and the -0.1 to -0.8 dB static error (the holds read high
    at the fast corner) keep ``agc_loop_damping`` open.
+
+Attack bench stepped before the loop settled
+   The first attack bench made its 1 dB step at 10 us, while the start-up from maximum gain at
+   20 mV still had VC rising (settled near 12 us), so small_low_db measured the start-up as well.
+   The steps now come at 14 and 20 us and the zero run at 30 to 34 us.
 
 No scalar index in ngspice
    ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The
