@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/funask.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all check pattern test signoff tables clean
+.PHONY: all check pattern test signoff tables crossings clean
 
 all: test
 
@@ -17,11 +18,24 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each run whole even when another fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 tables:
 	$(PYTHON) -m funask.gmid
+
+# crossings of the specification's ranges, outside CI; the figures go into doc/records.rst
+RECORDS := records/funask_records.toml
+CROSSINGS := slow_1p08V_0C,fast_1p08V_85C,sf_1p20V_27C,fs_1p20V_27C,slow_passive_fast_1p08V_85C,fast_passive_slow_1p32V_0C
+JOBS ?= 8
+
+crossings:
+	mkdir -p build
+	signoff sim $(RECORDS) pattern --corner $(CROSSINGS) --at vin=0.002,0.2 --samples 0 -j $(JOBS) \
+		--out build/records/crossings_pattern | tee build/crossings_pattern.log
+	signoff sim $(RECORDS) amplitude --corner $(CROSSINGS) --at vin=0.02 --samples 0 -j $(JOBS) \
+		--out build/records/crossings_amplitude | tee build/crossings_amplitude.log
 
 clean:
 	rm -rf build

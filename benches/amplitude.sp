@@ -1,4 +1,4 @@
-* funask amplitude: steady carrier from a supply ramp, amplitude over the last 1 us
+* funask amplitude: steady carrier from a supply ramp until the loop has settled, amplitude over the last 1 us
 .param vin=0.02
 .include $ROOT/circuits/funask_rx.sp
 
@@ -18,7 +18,7 @@ cpn inn 0 1p
 
 .control
 save v(xrx.outp) v(xrx.outn) v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
-tran 1n 15u 0 1n
+tran 1n 20u 0 1n
 wrdata startup.txt v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
 let vod = v(xrx.outp) - v(xrx.outn)
 wrdata amplitude.txt vod

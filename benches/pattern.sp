@@ -8,19 +8,7 @@
 * carrier envelope: 2 us idle, 12 bits preamble, then 1011000011010011 at 1 Mb/s, 20 ns edges
 venv envelope 0 pwl(0 0 3u 0 3.02u 1 16u 1 16.02u 0 17u 0 17.02u 1 19u 1 19.02u 0 23u 0 23.02u 1
 + 25u 1 25.02u 0 26u 0 26.02u 1 27u 1 27.02u 0 29u 0 29.02u 1 31u 1 31.02u 0)
-
-* mixer output, 0.65 V common mode, 100 ohm and 1 pF a pin
-* Input noise is 10 nV/rtHz differential, a seeded 2 ns sample-and-hold of 158 uV rms on one pin.
-bsigp sigp 0 v=0.65 + 0.5*{vin}*v(envelope)*sin(2*pi*20e6*time)
-bsign sign 0 v=0.65 - 0.5*{vin}*v(envelope)*sin(2*pi*20e6*time)
-vnoise sigpn sigp dc 0 trrandom(2 2n 0 158u 0)
-rsp sigpn inp 100
-rsn sign inn 100
-cpp inp 0 1p
-cpn inn 0 1p
-
-* receiver with its DATA and TP loads
-.include $ROOT/benches/receiver_pins.sp
+.include $ROOT/benches/pattern_source.sp
 
 .control
 save v(data) v(envelope) v(vdd) i(vsup)

@@ -73,6 +73,27 @@ def decide_bits(t, data, first_bit, bit_time, count, threshold, max_latency):
     return (samples > threshold).astype(int), latency
 
 
+def idle_bits(t, data, supply, first_bit, bit_time, count):
+    """Bits of the idle time before the carrier, one a `bit_time` from `first_bit`.
+
+    An idle bit reads 1 if DATA rises above half the supply anywhere in it, once the supply is
+    above half its final level, because the controller would take any such pulse as data.
+    """
+    t, data = _check_trace(t, data)
+    _, supply = _check_trace(t, supply)
+    end = first_bit + count * bit_time
+    if t[0] > first_bit or t[-1] < end:
+        raise MeasurementError("DATA trace does not span the idle time")
+    awake = supply >= 0.5 * supply[-1]
+    high = awake & (data > 0.5 * supply)
+    bits = []
+    for index in range(count):
+        start = first_bit + index * bit_time
+        inside = (t >= start) & (t < start + bit_time)
+        bits.append(int(np.any(high[inside])))
+    return bits
+
+
 def bit_errors(sent, decided):
     sent = np.asarray(sent, dtype=int)
     decided = np.asarray(decided, dtype=int)
@@ -171,3 +192,17 @@ def phase_margin(frequency, loop_gain):
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
         margins.append((180.0 + crossing_phase, 10 ** log_f))
     return min(margins)
+
+
+# settling
+
+def settled_movement(t, v, period, start, stop):
+    """Span of the per-cycle mean of `v` from `start` to `stop`, so ripple at `period` drops out."""
+    t, v = _check_trace(t, v)
+    if start < t[0] or stop > t[-1] or stop - start < 2 * period:
+        raise MeasurementError("settling window outside the trace or shorter than two cycles")
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    points = 32
+    grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
+    means = np.interp(grid.ravel(), t, v).reshape(cycles, points).mean(axis=1)
+    return float(means.max() - means.min())

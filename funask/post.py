@@ -11,19 +11,23 @@ from funask import measure
 CARRIER_HZ = 20e6
 TARGET_V = 0.2
 
-# pattern bench timing, as in benches/pattern.sp
+# pattern bench timing, as in benches/pattern.sp; the ramp and the idle time count as zeros
 PATTERN = "1011000011010011"
+MISMATCH_PATTERN = PATTERN[:9]
+IDLE_BITS = 3
 FIRST_BIT_S = 15e-6
 BIT_S = 1e-6
 MAX_LATENCY_S = 0.45e-6
 
-# attack bench timing, as in benches/attack.sp
-SMALL_STEP_S = 14e-6
-LARGE_STEP_S = 20e-6
-ZERO_RUN_START_S = 30e-6
-ZERO_RUN_END_S = 34e-6
+# attack bench timing, as in benches/attack.sp: (step, zero run start, zero run end) a 20 dB step
+ATTACK_STEPS = ((9e-6, 20e-6, 24e-6), (26e-6, 34e-6, 38e-6))
+SMALL_STEP_S = 16e-6
 EDGE_SKIP_S = 0.1e-6
-ATTACK_END_S = 35e-6
+
+# amplitude bench: the loop counts as settled when VC moves at most this much over the last 2 us
+SETTLED_WINDOW_S = 2e-6
+SETTLED_VC_V = 0.5e-3
+STARTUP_PROBE_S = 6e-6
 
 
 def run_folder():
@@ -37,22 +41,33 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def pattern(folder):
+def pattern(folder, bits=PATTERN):
     t, (data, envelope, supply) = measure.read_wrdata(folder / "pattern.txt", 3)
     threshold = float(np.median(supply)) / 2
-    sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(PATTERN), 0.5, 0.0)
-    if list(sent) != measure.parse_bits(PATTERN):
-        raise measure.MeasurementError("the bench's envelope does not carry the pattern " + PATTERN)
+    sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(bits), 0.5, 0.0)
+    if list(sent) != measure.parse_bits(bits):
+        raise measure.MeasurementError("the bench's envelope does not carry the pattern " + bits)
+    idle = measure.idle_bits(t, data, supply, 0.0, BIT_S, IDLE_BITS)
     decided, latency = measure.decide_bits(
-        t, data, FIRST_BIT_S, BIT_S, len(PATTERN), threshold, MAX_LATENCY_S)
-    print(f"sent    {PATTERN}")
+        t, data, FIRST_BIT_S, BIT_S, len(bits), threshold, MAX_LATENCY_S)
+    sent = [0] * IDLE_BITS + list(sent)
+    decided = idle + list(decided)
+    print(f"sent    {''.join(map(str, sent))} (the first {IDLE_BITS} bits are the ramp and idle time)")
     print(f"decided {''.join(map(str, decided))} (latency {latency * 1e9:.0f} ns)")
     emit("bit_errors", measure.bit_errors(sent, decided))
 
 
 def amplitude(folder):
     t, (vod,) = measure.read_wrdata(folder / "amplitude.txt", 1)
+    t_hold, (vc, peak, valley) = measure.read_wrdata(folder / "startup.txt", 3)
     stop = t[-1]
+    movement = measure.settled_movement(t_hold, vc, 1 / CARRIER_HZ, stop - SETTLED_WINDOW_S, stop)
+    if movement > SETTLED_VC_V:
+        raise measure.MeasurementError(
+            f"loop not settled: VC moves {movement * 1e3:.2f} mV over the last 2 us")
+    start = [float(np.interp(STARTUP_PROBE_S, t_hold, trace)) for trace in (vc, peak, valley)]
+    print("at 6 us from the ramp: VC {:.4f} V, VPK {:.4f} V, VVL {:.4f} V".format(*start))
+    print(f"VC moves {movement * 1e3:.3f} mV over the last 2 us")
     _, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, stop - 1e-6, stop)
     mean = float(np.mean(cycles))
     emit("error_db", float(measure.to_db(mean, TARGET_V)))
@@ -61,22 +76,31 @@ def amplitude(folder):
 
 def attack(folder):
     t, (vod,) = measure.read_wrdata(folder / "attack.txt", 1)
-    start = SMALL_STEP_S - 1e-6
-    times, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, start, ATTACK_END_S)
+    last_run_end = ATTACK_STEPS[-1][2]
+    times, cycles = measure.cycle_amplitude(
+        t, vod, 1 / CARRIER_HZ, ATTACK_STEPS[0][0] - 1e-6, last_run_end + BIT_S)
     error = measure.to_db(cycles, TARGET_V)
     np.savetxt(folder / "attack_amplitude.txt", np.column_stack([times, error]),
                header="time_s error_db")
-    small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, LARGE_STEP_S)
-    on = times < ZERO_RUN_START_S
-    settle = measure.settle_time(times[on], error[on], LARGE_STEP_S, 1.0)
-    low, _ = measure.window_extremes(times, error, LARGE_STEP_S, ZERO_RUN_START_S)
-    run_low, run_high = measure.window_extremes(
-        times, error, ZERO_RUN_END_S + EDGE_SKIP_S, ZERO_RUN_END_S + BIT_S)
+
+    settles, lows, run_lows, run_highs = [], [], [], []
+    for step, run_start, run_end in ATTACK_STEPS:
+        before_run = times < run_start
+        settles.append(measure.settle_time(times[before_run], error[before_run], step, 1.0))
+        lows.append(measure.window_extremes(times, error, step, run_start)[0])
+        run_low, run_high = measure.window_extremes(
+            times, error, run_end + EDGE_SKIP_S, run_end + BIT_S)
+        run_lows.append(run_low)
+        run_highs.append(run_high)
+        print(f"step at {step * 1e6:g} us: settled in {settles[-1] * 1e6:.3g} us, "
+              f"lowest {lows[-1]:.3g} dB, after the zero run {run_low:.3g} to {run_high:.3g} dB")
+    small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, ATTACK_STEPS[0][1])
+
     emit("small_low_db", small_low)
-    emit("settle_us", settle * 1e6)
-    emit("low_db", low)
-    emit("zero_run_high_db", run_high)
-    emit("zero_run_low_db", run_low)
+    emit("settle_us", max(settles) * 1e6)
+    emit("low_db", min(lows))
+    emit("zero_run_high_db", max(run_highs))
+    emit("zero_run_low_db", min(run_lows))
 
 
 def read_assignments(path):
@@ -135,7 +159,11 @@ def stability(folder):
         emit(figure, margin)
 
 
-BENCHES = {"pattern": pattern, "noise": noise, "amplitude": amplitude, "attack": attack, "stability": stability}
+def pattern_mismatch(folder):
+    pattern(folder, MISMATCH_PATTERN)
+
+
+BENCHES = {"pattern": pattern, "pattern_mismatch": pattern_mismatch, "noise": noise, "amplitude": amplitude, "attack": attack, "stability": stability}
 
 
 def main(argv):

@@ -172,3 +172,42 @@ def test_phase_margin_rejects_positive_feedback_and_no_gain():
         measure.phase_margin(frequency, two_pole(frequency, 0.5, 1e5, 1e8))
     with pytest.raises(measure.MeasurementError):
         measure.phase_margin(frequency, two_pole(frequency, np.nan, 1e5, 1e8))
+
+
+# idle bits and settling
+
+def test_idle_bits_find_a_pulse_only_where_it_is():
+    times = np.arange(0, 3.001e-6, 2e-9)
+    supply = np.minimum(times / 1e-6, 1.0) * 1.2
+    data = np.zeros_like(times)
+    data[(times > 1.4e-6) & (times < 1.5e-6)] = 1.2
+    assert measure.idle_bits(times, data, supply, 0.0, 1e-6, 3) == [0, 1, 0]
+    # a level of 0.45 V is low at 1.2 V but high while the ramp is at 0.8 V
+    data = np.where((times > 0.6e-6) & (times < 0.7e-6), 0.45, 0.0)
+    assert measure.idle_bits(times, data, supply, 0.0, 1e-6, 3) == [1, 0, 0]
+    data = np.where(times > 2.5e-6, 0.45, 0.0)
+    assert measure.idle_bits(times, data, supply, 0.0, 1e-6, 3) == [0, 0, 0]
+
+
+def test_idle_bits_need_the_whole_idle_time():
+    times = np.arange(0, 2e-6, 2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.idle_bits(times, 0 * times, 1.2 + 0 * times, 0.0, 1e-6, 3)
+    with pytest.raises(measure.MeasurementError):
+        measure.idle_bits(times, 0 * times[:-1], 1.2 + 0 * times, 0.0, 1e-6, 1)
+
+
+def test_settled_movement_ignores_ripple_and_sees_drift():
+    times = np.arange(0, 4.0001e-6, 0.5e-9)
+    ripple = 5e-3 * np.sin(2 * np.pi * 20e6 * times)
+    assert measure.settled_movement(times, 0.3 + ripple, 50e-9, 2e-6, 4e-6) < 1e-5
+    drift = 0.3 + 1e-3 * times / 4e-6 + ripple
+    assert measure.settled_movement(times, drift, 50e-9, 2e-6, 4e-6) == pytest.approx(0.5e-3, rel=0.05)
+    falling = 0.3 - 1e-3 * times / 4e-6 + ripple
+    assert measure.settled_movement(times, falling, 50e-9, 2e-6, 4e-6) == pytest.approx(0.5e-3, rel=0.05)
+
+
+def test_settled_movement_window_outside_fails():
+    times = np.arange(0, 4e-6, 0.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_movement(times, 0 * times, 50e-9, 3e-6, 5e-6)

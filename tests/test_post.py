@@ -7,26 +7,31 @@ from funask import measure, post
 from test_measure import PATTERN, data_trace, write_columns
 
 
-def envelope_trace(times):
+def envelope_trace(times, pattern=PATTERN):
     envelope = np.zeros_like(times)
     envelope[(times >= 3e-6) & (times < post.FIRST_BIT_S)] = 1
-    for index, bit in enumerate(PATTERN):
+    for index, bit in enumerate(pattern):
         start = post.FIRST_BIT_S + index * post.BIT_S
         envelope[(times >= start) & (times < start + post.BIT_S)] = bit
     return envelope
 
 
-def pattern_folder(tmp_path, bits, latency):
+def pattern_folder(tmp_path, bits, latency, idle_pulse=None, pattern=PATTERN):
     times, data = data_trace(bits, latency)
     times = np.append(times, times[-1] + np.arange(1, 300) * 2e-9)
     data = np.append(data, np.zeros(299))
-    write_columns(tmp_path / "pattern.txt", times, data, envelope_trace(times), np.full_like(times, 1.2))
+    supply = np.minimum(times / 1e-6, 1.0) * 1.2
+    if idle_pulse is not None:
+        data[(times >= idle_pulse) & (times < idle_pulse + 0.3e-6)] = supply[times >= idle_pulse][0]
+    write_columns(tmp_path / "pattern.txt", times, data, envelope_trace(times, pattern), supply)
     return tmp_path
 
 
 def test_pattern_counts_errors(tmp_path, capsys):
     post.pattern(pattern_folder(tmp_path, PATTERN, 200e-9))
-    assert "bit_errors = 0" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "sent    000" + post.PATTERN in out
     flipped = list(PATTERN)
     flipped[0] ^= 1
     flipped[9] ^= 1
@@ -34,35 +39,76 @@ def test_pattern_counts_errors(tmp_path, capsys):
     assert "bit_errors = 2" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("pulse, errors", [(0.6e-6, 1), (1.5e-6, 1), (2.2e-6, 1), (0.1e-6, 0)])
+def test_pattern_counts_idle_pulses(tmp_path, capsys, pulse, errors):
+    # a pulse while the supply is below half its level is not counted
+    post.pattern(pattern_folder(tmp_path, PATTERN, 200e-9, idle_pulse=pulse))
+    assert f"bit_errors = {errors}" in capsys.readouterr().out
+
+
+def test_pattern_mismatch_reads_the_short_pattern(tmp_path, capsys):
+    short = [int(bit) for bit in post.MISMATCH_PATTERN]
+    post.pattern_mismatch(pattern_folder(tmp_path, short, 150e-9, pattern=short))
+    assert "bit_errors = 0" in capsys.readouterr().out
+    with pytest.raises(measure.MeasurementError):
+        post.pattern(tmp_path)
+
+
+def amplitude_folder(tmp_path, level, vc_drift):
+    times = np.arange(0, 20.0001e-6, 0.5e-9)
+    write_columns(tmp_path / "amplitude.txt", times, level * np.sin(2 * np.pi * 20e6 * times))
+    hold = np.arange(0, 20.0001e-6, 2e-9)
+    vc = 0.4 + vc_drift * hold / hold[-1] + 2e-3 * np.sin(2 * np.pi * 20e6 * hold)
+    write_columns(tmp_path / "startup.txt", hold, vc, 0.8 + 0 * hold, 0.4 + 0 * hold)
+    return tmp_path
+
+
 def test_amplitude_figures(tmp_path, capsys):
-    times = np.arange(0, 15.0001e-6, 0.5e-9)
-    write_columns(tmp_path / "amplitude.txt", times, 0.1 * np.sin(2 * np.pi * 20e6 * times))
-    post.amplitude(tmp_path)
+    post.amplitude(amplitude_folder(tmp_path, 0.1, 0.0))
     out = capsys.readouterr().out
     assert "error_db = -6.02" in out
     assert "error_mv = -100" in out
+    assert "VC 0.4000 V, VPK 0.8000 V, VVL 0.4000 V" in out
 
 
-def test_attack_figures(tmp_path, capsys):
-    times = np.arange(0, 36e-6, 0.5e-9)
-    amplitude = np.full_like(times, 0.2)
-    small = (times >= post.SMALL_STEP_S) & (times < post.LARGE_STEP_S)
-    amplitude[small] = 0.2 * 10 ** (-0.2 / 20)
-    large = (times >= post.LARGE_STEP_S) & (times < post.LARGE_STEP_S + 1e-6)
-    amplitude[large] = 0.2 * 10 ** (6 / 20)
-    dip = (times >= post.LARGE_STEP_S + 1e-6) & (times < post.LARGE_STEP_S + 2e-6)
-    amplitude[dip] = 0.2 * 10 ** (-1.2 / 20)
-    amplitude[(times >= post.ZERO_RUN_END_S - 4e-6) & (times < post.ZERO_RUN_END_S)] = 1e-4
-    after = (times >= post.ZERO_RUN_END_S) & (times < post.ZERO_RUN_END_S + post.BIT_S)
-    amplitude[after] = 0.2 * 10 ** (0.7 / 20)
+def test_amplitude_unsettled_fails(tmp_path):
+    # 6 mV over 20 us is 0.6 mV over the last 2 us
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        post.amplitude(amplitude_folder(tmp_path, 0.2, 6e-3))
+    post.amplitude(amplitude_folder(tmp_path, 0.2, 4e-3))
+
+
+def attack_folder(tmp_path, cases):
+    """Each case: (overshoot dB, settle us, dip dB, after the zero run dB) for one 20 dB step."""
+    times = np.arange(0, 39.1e-6, 0.5e-9)
+    error = np.zeros_like(times)
+    small = (times >= post.SMALL_STEP_S) & (times < post.SMALL_STEP_S + 1e-6)
+    error[small] = -0.2
+    for (step, run_start, run_end), (over, settle, dip, after) in zip(post.ATTACK_STEPS, cases):
+        error[(times >= step) & (times < step + settle * 1e-6 - 1e-6)] = over
+        error[(times >= step + settle * 1e-6 - 1e-6) & (times < step + settle * 1e-6)] = dip
+        error[(times >= run_start) & (times < run_end)] = -60
+        error[(times >= run_end) & (times < run_end + post.BIT_S)] = after
+    amplitude = 0.2 * 10 ** (error / 20)
     write_columns(tmp_path / "attack.txt", times, amplitude * np.sin(2 * np.pi * 20e6 * times))
-    post.attack(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_attack_figures_take_the_worse_step(tmp_path, capsys, order):
+    cases = [(6.0, 2.0, -1.2, 0.7), (3.0, 3.0, -1.1, -0.4)][::order]
+    post.attack(attack_folder(tmp_path, cases))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["small_low_db"]) == pytest.approx(-0.2, abs=0.02)
-    assert float(figures["settle_us"]) == pytest.approx(2.0, abs=0.06)
+    assert float(figures["settle_us"]) == pytest.approx(3.0, abs=0.06)
     assert float(figures["low_db"]) == pytest.approx(-1.2, abs=0.02)
     assert float(figures["zero_run_high_db"]) == pytest.approx(0.7, abs=0.02)
-    assert float(figures["zero_run_low_db"]) == pytest.approx(0.7, abs=0.02)
+    assert float(figures["zero_run_low_db"]) == pytest.approx(-0.4, abs=0.02)
+
+
+def test_attack_unsettled_step_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.attack(attack_folder(tmp_path, [(6.0, 12.0, 0.0, 0.0), (3.0, 2.0, 0.0, 0.0)]))
 
 
 def test_stability_maps_loops_to_figures(tmp_path, capsys):
@@ -80,7 +126,8 @@ def test_stability_maps_loops_to_figures(tmp_path, capsys):
 
 
 def test_missing_run_files_fail(tmp_path):
-    for bench in (post.pattern, post.amplitude, post.attack, post.noise, post.stability):
+    for bench in (post.pattern, post.pattern_mismatch, post.amplitude, post.attack, post.noise,
+                  post.stability):
         with pytest.raises(measure.MeasurementError):
             bench(tmp_path)
 
