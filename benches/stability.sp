@@ -12,6 +12,7 @@ vsup vdd 0 {vdd}
 .include $ROOT/benches/loops/detector_peak_attack.sp
 .include $ROOT/benches/loops/detector_valley_recharge.sp
 .include $ROOT/benches/loops/detector_valley_attack.sp
+.include $ROOT/benches/loops/closed_detector.sp
 
 .control
 ac dec 20 1k 10g
@@ -23,5 +24,8 @@ wrdata loop_detector_peak_recharge.txt real(v(detector_peak_recharge_out)) imag(
 wrdata loop_detector_peak_attack.txt real(v(detector_peak_attack_out)) imag(v(detector_peak_attack_out)) real(v(detector_peak_attack_in)) imag(v(detector_peak_attack_in))
 wrdata loop_detector_valley_recharge.txt real(v(detector_valley_recharge_out)) imag(v(detector_valley_recharge_out)) real(v(detector_valley_recharge_in)) imag(v(detector_valley_recharge_in))
 wrdata loop_detector_valley_attack.txt real(v(detector_valley_attack_out)) imag(v(detector_valley_attack_out)) real(v(detector_valley_attack_in)) imag(v(detector_valley_attack_in))
+let detector_closed_in = v(detector_closed_peak_inp) - v(detector_closed_peak_inn)
+wrdata closed_detector_peak.txt real(v(xdetector_closed_peak.vpk)) imag(v(xdetector_closed_peak.vpk)) real(detector_closed_in) imag(detector_closed_in)
+wrdata closed_detector_valley.txt real(v(xdetector_closed_valley.vvl)) imag(v(xdetector_closed_valley.vvl)) real(detector_closed_in) imag(detector_closed_in)
 .endc
 .end

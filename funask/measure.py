@@ -172,13 +172,34 @@ def phase_margin(frequency, loop_gain):
     frequency.  Returns the margin and the frequency of the crossing that sets it.
     """
     frequency, loop_gain = _check_trace(frequency, loop_gain, complex, shortest=3)
+    if abs(np.angle(loop_gain[0], deg=True)) > 90:
+        raise MeasurementError("loop gain at low frequency is not positive, so the loop is not negative feedback")
+    return _lowest_margin(frequency, loop_gain)
+
+
+def closed_loop_phase_margin(frequency, response):
+    """Phase margin of a follower loop from its closed-loop response H = G T / (1 + T).
+
+    The follower's response at low frequency shows that the loop is negative feedback.  G is
+    taken from that response, where T is large, so a pair gain slightly off one does not flip
+    the sign of T.  An integrating loop reads -90 degrees there.
+    """
+    frequency, response = _check_trace(frequency, response, complex, shortest=4)
+    if not 0.5 < abs(response[0]) < 2 or abs(np.angle(response[0], deg=True)) > 10:
+        raise MeasurementError("closed-loop response at low frequency is not a follower's")
+    gain = 1 / np.real(1 / response[0])
+    difference = gain - response[1:]
+    if np.any(difference == 0):
+        raise MeasurementError("closed-loop response flat, no loop gain to read")
+    return _lowest_margin(frequency[1:], response[1:] / difference)
+
+
+def _lowest_margin(frequency, loop_gain):
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("frequency axis not rising")
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain at the lowest frequency is not above one")
-    if abs(np.angle(loop_gain[0], deg=True)) > 90:
-        raise MeasurementError("loop gain at low frequency is not positive, so the loop is not negative feedback")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     log_magnitude = np.log10(magnitude)
     crossings = np.nonzero((log_magnitude[:-1] > 0) & (log_magnitude[1:] <= 0))[0]

@@ -144,18 +144,24 @@ LOOP_FIGURES = {"offset": "offset_pm_deg", "detector": "detector_pm_deg", "cmfb"
 
 
 def stability(folder):
-    files = sorted(folder.glob("loop_*.txt"))
+    """Broken loops write T's output and input; closed ones (closed_*) the hold against its input."""
+    files = sorted(folder.glob("loop_*.txt")) + sorted(folder.glob("closed_*.txt"))
     if not files:
         raise measure.MeasurementError("no loop gain written")
     for path in files:
-        loop = path.stem[len("loop_"):]
+        closed, loop = path.stem.split("_", 1)
+        closed = closed == "closed"
         figure = LOOP_FIGURES.get(loop.split("_")[0])
         if figure is None:
             raise measure.MeasurementError(f"loop {loop} has no figure")
         frequency, (out_re, out_im, in_re, in_im) = measure.read_wrdata(path, 4)
-        loop_gain = -(out_re + 1j * out_im) / (in_re + 1j * in_im)
-        margin, crossing = measure.phase_margin(frequency, loop_gain)
-        print(f"loop {loop}: unity gain at {crossing / 1e6:.3g} MHz")
+        ratio = (out_re + 1j * out_im) / (in_re + 1j * in_im)
+        if closed:
+            margin, crossing = measure.closed_loop_phase_margin(frequency, ratio)
+        else:
+            margin, crossing = measure.phase_margin(frequency, -ratio)
+        kind = "closed" if closed else "broken"
+        print(f"loop {loop} ({kind}): unity gain at {crossing / 1e6:.3g} MHz, margin {margin:.3g} deg")
         emit(figure, margin)
 
 

@@ -174,6 +174,29 @@ def test_phase_margin_rejects_positive_feedback_and_no_gain():
         measure.phase_margin(frequency, two_pole(frequency, np.nan, 1e5, 1e8))
 
 
+@pytest.mark.parametrize("gain", [0.97, 1.0, 1.05])
+def test_closed_loop_margin_matches_the_loop(gain):
+    frequency = np.logspace(3, 10, 701)
+    # an integrating loop, as a track loop on its hold capacitor, with a second pole at 20 MHz
+    loop = 1e7 / (1j * frequency) / (1 + 1j * frequency / 2e7)
+    response = gain * loop / (1 + loop)
+    margin, crossing = measure.closed_loop_phase_margin(frequency, response)
+    # exact: |T| = 1 at 9.10 MHz, where the second pole takes 24.5 degrees
+    assert crossing == pytest.approx(9.10e6, rel=0.02)
+    assert margin == pytest.approx(65.5, abs=0.5)
+
+
+def test_closed_loop_margin_rejects_what_is_no_follower():
+    frequency = np.logspace(3, 10, 701)
+    loop = 1e7 / (1j * frequency) / (1 + 1j * frequency / 2e7)
+    with pytest.raises(measure.MeasurementError):
+        measure.closed_loop_phase_margin(frequency, loop / (1 - loop))
+    with pytest.raises(measure.MeasurementError):
+        measure.closed_loop_phase_margin(frequency, 0.1 * loop / (1 + loop))
+    with pytest.raises(measure.MeasurementError):
+        measure.closed_loop_phase_margin(frequency[:3], loop[:3] / (1 + loop[:3]))
+
+
 # idle bits and settling
 
 def test_idle_bits_find_a_pulse_only_where_it_is():
