@@ -161,7 +161,31 @@ Loop over-cuts after a 1 dB step (open)
 Attack bench stepped before the loop settled
    The first attack bench made its 1 dB step at 10 us, while the start-up from maximum gain at
    20 mV still had VC rising (settled near 12 us), so small_low_db measured the start-up as well.
-   The steps now come at 14 and 20 us and the zero run at 30 to 34 us.
+   The steps then came at 14 and 20 us and the zero run at 30 to 34 us.
+
+Attack bench ran only the flattest step
+   Stepping from 22 to 224 mV tried the loop only where the gain law is flattest. The bench now
+   settles at 2 mV, steps to 20 mV at 9 us (zero run 20 to 24 us), makes the 1 dB step at 16 us,
+   and steps to 224 mV at 26 us (zero run 34 to 38 us). Each figure is the worse of its two steps.
+
+Amplitude read during start-up
+   At 15 us the slow corner at 200 mV still had VC rising by 8 mV in 2 us. The amplitude bench now
+   runs 20 us and the run fails as a measurement error when the per-cycle mean of VC moves more than
+   0.5 mV over the last 2 us, so an unsettled loop can't pass as a figure.
+
+Integrating track loop read as positive feedback
+   Read closed, from the detector's input to its hold, a track loop integrates on the hold
+   capacitor and its return ratio sits at -90 degrees at low frequency, exactly on the bound that
+   the broken-loop check uses to reject positive feedback. The closed-loop reading takes the
+   follower response at low frequency (gain near one, phase near zero) as its proof of negative
+   feedback instead.
+
+Looser tolerance for CI time (not taken)
+   Each receiver run spends about 11 s of CPU per simulated microsecond at reltol 1e-4. reltol 1e-3
+   cut the attack run from 264 to 209 s and the amplitude run from 221 to 139 s at typical, but it
+   moved attack.low_db from -0.874 to -0.753 dB, a fifth of that row's 0.63 dB margin, so the
+   tolerance stays. A 2 ns largest step in place of 1 ns saved only 5% on the amplitude run
+   (0.14 mV of error_mv), because the step is set by the truncation error, not by the limit.
 
 No scalar index in ngspice
    ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The

@@ -86,18 +86,26 @@ def attack(folder):
     settles, lows, run_lows, run_highs = [], [], [], []
     for step, run_start, run_end in ATTACK_STEPS:
         before_run = times < run_start
-        settles.append(measure.settle_time(times[before_run], error[before_run], step, 1.0))
+        try:
+            settle = measure.settle_time(times[before_run], error[before_run], step, 1.0)
+            settled = f"settled in {settle * 1e6:.3g} us"
+        except measure.MeasurementError:
+            # no settling figure is printed then, so its row reads as not measured
+            settle = None
+            settled = "not within 1 dB when the zero run starts"
+        settles.append(settle)
         lows.append(measure.window_extremes(times, error, step, run_start)[0])
         run_low, run_high = measure.window_extremes(
             times, error, run_end + EDGE_SKIP_S, run_end + BIT_S)
         run_lows.append(run_low)
         run_highs.append(run_high)
-        print(f"step at {step * 1e6:g} us: settled in {settles[-1] * 1e6:.3g} us, "
+        print(f"step at {step * 1e6:g} us: {settled}, "
               f"lowest {lows[-1]:.3g} dB, after the zero run {run_low:.3g} to {run_high:.3g} dB")
     small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, ATTACK_STEPS[0][1])
 
     emit("small_low_db", small_low)
-    emit("settle_us", max(settles) * 1e6)
+    if None not in settles:
+        emit("settle_us", max(settles) * 1e6)
     emit("low_db", min(lows))
     emit("zero_run_high_db", max(run_highs))
     emit("zero_run_low_db", min(run_lows))

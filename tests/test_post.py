@@ -106,9 +106,14 @@ def test_attack_figures_take_the_worse_step(tmp_path, capsys, order):
     assert float(figures["zero_run_low_db"]) == pytest.approx(-0.4, abs=0.02)
 
 
-def test_attack_unsettled_step_fails(tmp_path):
-    with pytest.raises(measure.MeasurementError):
-        post.attack(attack_folder(tmp_path, [(6.0, 12.0, 0.0, 0.0), (3.0, 2.0, 0.0, 0.0)]))
+@pytest.mark.parametrize("order", [1, -1])
+def test_attack_unsettled_step_gives_no_settling_figure(tmp_path, capsys, order):
+    cases = [(6.0, 12.0, 0.0, 0.0), (3.0, 2.0, -1.1, 0.0)][::order]
+    post.attack(attack_folder(tmp_path, cases))
+    out = capsys.readouterr().out
+    assert "settle_us" not in out
+    assert "not within 1 dB" in out
+    assert "low_db = -1.1" in out
 
 
 def test_stability_maps_loops_to_figures(tmp_path, capsys):
