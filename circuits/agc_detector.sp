@@ -9,9 +9,8 @@ xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
 * 10 uA diode in 0.5 uA units, gm/ID about 20 for low tail headroom
 xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
 * 14 uA tail, pair A
-xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.9u l=2u m=28
-* 13.3 uA tail, pair B. It is 5% short of pair A on purpose, which lifts the
-* held level and offsets the recharge deficit at 20 MHz (set at typical).
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
+* 14 uA tail, pair B, equal to pair A
 xmtailc tailc IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
 * 2 uA clamp comparator tail
 xmsmall small IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
@@ -24,33 +23,40 @@ xmslown slowbias slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=34
 * 25 nA a unit (34 units carry the 0.85 uA copy), small so it settles within the supply ramp
 
 * error pairs, side 1 charges the hold
-xm1a x INP taila VSS sg13_lv_nmos w=1u l=0.4u
-* gm/ID about 10 at 7 uA for a wide input range, pairs A and B identical
-xm2a d2 INN taila VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
-xm1b x REF tailb VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
-xm2b d2 SENSE tailb VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
-* The follower drops the mirror gate below d2, so xmp2 works at about the
-* same 0.2 V as xmp1 does with the surplus diode nearly off. A plain diode
-* left 40 mV of hold offset.
-xmp2 d2 mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
-* mirror input, small drain area on the gate node side
-xmp1 x mirror VDD VDD sg13_lv_pmos w=4u l=0.3u
-* mirror output, matched to xmp2
+* Pair A takes INP against the hold and pair B REF against INN, so at the
+* peak both pairs sit within about 100 mV of balance instead of at the full
+* amplitude. The pairs then stay in their high-gain range, and the mirror
+* and tail errors are divided by the full pair gm.
+xm1a x INP taila VSS sg13_lv_nmos w=2u l=1u m=2
+* 4 um2 for 1.95 mV of threshold spread, gm/ID about 16 at 7 uA
+xm2a d2 SENSE taila VSS sg13_lv_nmos w=2u l=1u m=2
+xm1b x REF tailb VSS sg13_lv_nmos w=2u l=1u m=2
+xm2b d2 INN tailb VSS sg13_lv_nmos w=2u l=1u m=2
+* The follower drops the mirror gate below d2, so xmp2 works near the drain
+* voltage that xmp1 has while the hold charges. The hold error follows the
+* difference of the two drains at about 0.15 mV per mV.
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
+* 1 um2 each, small gate and drain for a fast mirror
+xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
 xmfollow VDD d2 mirror VSS sg13_lv_nmos w=10u l=0.5u
 * level shift, sets the drain voltage of xmp2
-xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
-* 4 uA, keeps the mirror pole near 400 MHz
+xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=16
+* 8 uA for the mirror pole
+
+* estimated wire loads
+xcx x VSS cparasitic c=3f
+xcd2 d2 VSS cparasitic c=3f
+xcmirror mirror VSS cparasitic c=3f
 
 * rectifying mirror onto the hold
 * The surplus diode only conducts what side 1 draws beyond side 2, so the hold
 * is charged while the input exceeds the held level and is never pulled down.
-xmd x x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* surplus diode, short L and narrow for a fast gate node
-xmch HOLD x VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=24
-* charge device, ratio 24 sets the track-loop bandwidth
+* L=0.3 keeps the off leakage of the nine charge units near 3 nA at ff, 85 C.
+* At L=0.13 it reached 16 nA and pushed the hold above the 25 nA bleed.
+xmd x x VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+* surplus diode
+xmch HOLD x VDD VDD sg13_lv_pmos w=0.3u l=0.3u m=9
+* charge device, ratio 9 sets the track-loop bandwidth against the pair gm
 
 * hold capacitor
 xchold HOLD VSS cap_cmim w=23u l=23u
@@ -66,12 +72,12 @@ xmfastsrc fastsrc slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=8
 * eight units, 200 nA, about 240 mV/us
 
 * hold clamp
-* The REF side is wider, so the comparator trips with the hold about 60 mV
-* above CLREF. Its output then lifts the surplus diode node and stops charging.
+* The CLREF side is wider, so the comparator trips with the hold above CLREF.
+* Its output then lifts the surplus diode node and stops charging.
 xmc1 clampout HOLD tailc VSS sg13_lv_nmos w=1u l=0.5u
 * hold side
-xmc2 clampd CLREF tailc VSS sg13_lv_nmos w=4u l=0.5u
-* 4 times wider for the clamp offset
+xmc2 clampd CLREF tailc VSS sg13_lv_nmos w=3u l=0.5u
+* 3 times wider for the clamp offset
 xmcp2 clampd clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
 * comparator load diode
 xmcp1 clampout clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
@@ -92,9 +98,8 @@ xmbias IB IB VSS VSS sg13_lv_nmos w=2u l=2u m=20
 * 10 uA diode in 0.5 uA units
 xmtaila taila IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
 * 14 uA tail, pair A
-xmtailb tailb IB VSS VSS sg13_lv_nmos w=1.7u l=2u m=28
-* 12 uA tail, pair B. It is 15% short of pair A on purpose, for the same
-* reason as in the peak loop and for its higher drain voltage (set at typical).
+xmtailb tailb IB VSS VSS sg13_lv_nmos w=2u l=2u m=28
+* 14 uA tail, pair B, equal to pair A
 xmsmall slowbias IB VSS VSS sg13_lv_nmos w=2u l=2u m=1
 * 0.5 uA into the slow-current diode
 xmslowp slowbias slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=37
@@ -107,51 +112,56 @@ xmtailc tailc pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * 2 uA clamp comparator tail
 
 * error pairs, side 1 discharges the hold
-xm1a x INN taila VSS sg13_lv_nmos w=1u l=0.4u
-* identical to the peak loop pairs
-xm2a d2 INP taila VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
-xm1b x senseup tailb VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
-xm2b d2 refup tailb VSS sg13_lv_nmos w=1u l=0.4u
-* matched to xm1a
+* Both pairs sit at the full amplitude here, so they run at gm/ID about 9
+* to stay out of full switching at 260 mV.
+xm1a x INN taila VSS sg13_lv_nmos w=1u l=2u m=2
+* 4 um2 for 1.95 mV of threshold spread
+xm2a d2 INP taila VSS sg13_lv_nmos w=1u l=2u m=2
+xm1b x senseup tailb VSS sg13_lv_nmos w=1u l=2u m=2
+xm2b d2 refup tailb VSS sg13_lv_nmos w=1u l=2u m=2
 
 * level shift of the valley hold and its reference
 * Pair B would have no tail headroom at 0.4 to 0.6 V, so both of its inputs
 * are lifted by about 0.33 V through matched followers in their own wells.
-xmshiftsense VSS SENSE senseup senseup sg13_lv_pmos w=20u l=0.3u
-* weak inversion, low Vsg
-xmshiftref VSS REF refup refup sg13_lv_pmos w=20u l=0.3u
+xmshiftsense VSS SENSE senseup senseup sg13_lv_pmos w=10u l=0.5u m=2
+* weak inversion, low Vsg, 10 um2 for 0.7 mV of spread
+xmshiftref VSS REF refup refup sg13_lv_pmos w=10u l=0.5u m=2
 * matched to xmshiftsense
 xmshiftsensebias senseup pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * 2 uA
 xmshiftrefbias refup pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * 2 uA
-xmp2 d2 mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
-* mirror input, level-shifted as in the peak loop
-xmp1 x mirror VDD VDD sg13_lv_pmos w=8u l=0.3u
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
+* mirror input, level-shifted as in the peak loop, 1 um2 each
+xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
 * mirror output
-xmfollow VDD d2 mirror VSS sg13_lv_nmos w=36u l=0.5u
-* level shift, wider than in the peak loop to match its higher mirror current
-xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=8
-* 4 uA, keeps the mirror pole near 400 MHz
+xmfollow VDD d2 mirror VSS sg13_lv_nmos w=10u l=0.5u
+* level shift as in the peak loop
+xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=16
+* 8 uA, as in the peak loop
+
+* estimated wire loads
+xcx x VSS cparasitic c=3f
+xcd2 d2 VSS cparasitic c=3f
+xcmirror mirror VSS cparasitic c=3f
 
 * rectifying mirror onto the hold
 * The pairs work as in the peak loop, and the surplus is turned over once
 * more to pull the hold down. The NMOS pairs have no headroom for an NMOS
 * surplus diode.
-xmd x x VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* surplus diode, as in the peak loop
-xmturn turn x VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=12
-* ratio 12, half the peak loop because the level shifter adds phase
-xmturnd turn turn VSS VSS sg13_lv_nmos w=4u l=0.13u
-* turning diode, 1:1 with the discharge device for a high pole
-xmch HOLD turn VSS VSS sg13_lv_nmos w=4u l=0.13u
-* discharge device
+xmd x x VDD VDD sg13_lv_pmos w=0.5u l=0.3u
+* surplus diode, wider than in the peak loop for the 30 uA attack at slow, 1.08 V
+xmturn turn x VDD VDD sg13_lv_pmos w=0.5u l=0.3u m=8
+* ratio 8. At 7 the attack current saturates the pairs at slow, 85 C.
+xmturnd turn turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
+* turning diode, 1:1 with the discharge device. The small gate keeps the
+* turning pole above the 12 MHz crossover that the loop has at the bleed current.
+xmch HOLD turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
+* discharge device, L=0.3 for low off leakage at ff, 85 C
 xcturn turn VSS cparasitic c=2f
-xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u
-* about 60 nA. It empties the turning node between recharges, because the
-* leakage of xmturn otherwise reaches the hold and cancels the bleed.
+xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u m=3
+* about 180 nA. It empties the turning node between recharges, because the
+* leakage of xmturn otherwise reaches the hold and cancels the bleed (ff, 85 C).
 
 * hold capacitor
 xchold VDD HOLD cap_cmim w=23u l=23u
@@ -169,8 +179,8 @@ xmfastsrc fastsrc slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=8
 * hold clamp
 xmc1 clampd HOLD tailc VDD sg13_lv_pmos w=1u l=0.5u
 * hold side
-xmc2 clampout CLREF tailc VDD sg13_lv_pmos w=8u l=0.5u
-* 8 times wider for the clamp offset
+xmc2 clampout CLREF tailc VDD sg13_lv_pmos w=2u l=0.5u
+* 2 times wider for the clamp offset
 xmcn2 clampd clampd VSS VSS sg13_lv_nmos w=1u l=0.5u
 * comparator load diode
 xmcn1 clampout clampd VSS VSS sg13_lv_nmos w=1u l=0.5u
@@ -219,50 +229,50 @@ xvalley VDD VSS INP INN RVL vvl vvl REFN fastb ibvalley agc_valley_track
 * itself, so the two tail currents need not match.
 xmdtn dtailn IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
 * 2 uA
-xmdn1 peakbranch vpk dtailn VSS sg13_lv_nmos w=4u l=1u
-* weak inversion, gm/ID about 20, sets the fast threshold
-xmdn2 refpbranch REFP dtailn VSS sg13_lv_nmos w=4u l=1u
-* matched to xmdn1
-xmdpd1 peakbranch peakbranch VDD VDD sg13_lv_pmos w=2u l=1u
+xmdn1 peakbranch vpk dtailn VSS sg13_lv_nmos w=4u l=1u m=2
+* weak inversion, gm/ID about 22, 8 um2 for 1.4 mV of spread
+xmdn2 refpbranch REFP dtailn VSS sg13_lv_nmos w=4u l=1u m=2
+xmdpd1 peakbranch peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * peak branch diode
-xmdpd2 refpbranch refpbranch VDD VDD sg13_lv_pmos w=2u l=1u
+xmdpd2 refpbranch refpbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * REFP branch diode
-xmdpf refpflip refpbranch VDD VDD sg13_lv_pmos w=2u l=1u
+xmdpf refpflip refpbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * REFP branch turned over
-xmdnf refpflip refpflip VSS VSS sg13_lv_nmos w=2u l=1u
+xmdnf refpflip refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * REFP branch as a sink
+* Diodes and copies are long and in strong inversion, so their spread
+* refers to well under 1 mV at the weak-inversion pairs.
 
 * DDA, PMOS pair on the valley hold
 xmdtp dtailp pbias VDD VDD sg13_lv_pmos w=2u l=1u m=2
 * 2 uA
-xmdp1 valleybranch vvl dtailp VDD sg13_lv_pmos w=4u l=1u
-* gm/ID about 20
-xmdp2 refnbranch REFN dtailp VDD sg13_lv_pmos w=4u l=1u
-* matched to xmdp1
-xmdnd1 valleybranch valleybranch VSS VSS sg13_lv_nmos w=2u l=1u
+xmdp1 valleybranch vvl dtailp VDD sg13_lv_pmos w=4u l=1u m=2
+* gm/ID about 22, 8 um2
+xmdp2 refnbranch REFN dtailp VDD sg13_lv_pmos w=4u l=1u m=2
+xmdnd1 valleybranch valleybranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * valley branch diode
-xmdnd2 refnbranch refnbranch VSS VSS sg13_lv_nmos w=2u l=1u
+xmdnd2 refnbranch refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * REFN branch diode
-xmdnv valleyflip valleybranch VSS VSS sg13_lv_nmos w=2u l=1u
+xmdnv valleyflip valleybranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * valley branch turned over
-xmdpv valleyflip valleyflip VDD VDD sg13_lv_pmos w=2u l=1u
+xmdpv valleyflip valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * valley branch as a source
 
 * balance node, high while too strong
-xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=2u l=1u
-xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=2u l=1u
-xmerr3 err refpflip VSS VSS sg13_lv_nmos w=2u l=1u
-xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=2u l=1u
+xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
+xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
+xmerr3 err refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
+xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * unit copies of the four branches
 xcerr err VSS cparasitic c=5f
 
 * fast threshold node
 * Three copies of the same branches against 2.5 uA, so the fast threshold
 * (about 30 mV of DDA error) moves with the pair offsets and the trim.
-xmthr1 thr peakbranch VDD VDD sg13_lv_pmos w=2u l=1u m=3
-xmthr2 thr valleyflip VDD VDD sg13_lv_pmos w=2u l=1u m=3
-xmthr3 thr refpflip VSS VSS sg13_lv_nmos w=2u l=1u m=3
-xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=2u l=1u m=3
+xmthr1 thr peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=6
+xmthr2 thr valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=6
+xmthr3 thr refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=6
+xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=6
 * three copies of each branch
 xmthr thr IB VSS VSS sg13_lv_nmos w=2u l=2u m=5
 * 2.5 uA threshold
@@ -283,12 +293,12 @@ xcfastb fastb VSS cparasitic c=10f
 * loop filter charge pump
 xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
 * a third of a unit, about 5 mV/us slow gain-down
-* The VGA law reaches 150 dB/V near VC = 0.45 V, and 5 mV/us keeps the gain
-* falling slower there than the 30 mV/us bleed lets the holds follow.
+* One full unit (14 mV/us) dithered VC by 1 to 2 mV at balance, more than
+* the 0.5 mV over 2 us that the amplitude bench allows.
 xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on while too strong
-xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=4
-* four units, adds about 55 mV/us while fast
+xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
+* six units, about 97 mV/us in all while fast, 6 dB/us
 xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on beyond the fast threshold
 xmupsw VC weak upsrc VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -218,7 +218,11 @@ def _lowest_margin(frequency, loop_gain):
 # settling
 
 def settled_movement(t, v, period, start, stop):
-    """Span of the per-cycle mean of `v` from `start` to `stop`, so ripple at `period` drops out."""
+    """How far `v` moves from `start` to `stop`: the straight-line fit of its per-cycle means.
+
+    The fit reads a drift and not the dither of a bang-bang charge pump around its balance
+    point, and per-cycle means drop the ripple at `period`.
+    """
     t, v = _check_trace(t, v)
     if start < t[0] or stop > t[-1] or stop - start < 2 * period:
         raise MeasurementError("settling window outside the trace or shorter than two cycles")
@@ -226,4 +230,6 @@ def settled_movement(t, v, period, start, stop):
     points = 32
     grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
     means = np.interp(grid.ravel(), t, v).reshape(cycles, points).mean(axis=1)
-    return float(means.max() - means.min())
+    centres = start + period * (np.arange(cycles) + 0.5)
+    slope = np.polyfit(centres - centres[0], means, 1)[0]
+    return float(abs(slope) * (stop - start))

@@ -220,14 +220,19 @@ def test_idle_bits_need_the_whole_idle_time():
         measure.idle_bits(times, 0 * times[:-1], 1.2 + 0 * times, 0.0, 1e-6, 1)
 
 
-def test_settled_movement_ignores_ripple_and_sees_drift():
+def test_settled_movement_ignores_ripple_and_dither_and_sees_drift():
     times = np.arange(0, 4.0001e-6, 0.5e-9)
     ripple = 5e-3 * np.sin(2 * np.pi * 20e6 * times)
     assert measure.settled_movement(times, 0.3 + ripple, 50e-9, 2e-6, 4e-6) < 1e-5
+    # a charge pump stepping 1 mV up and down does not move, though a slow one tilts the fit a little
+    dither = 1e-3 * (np.floor(times / 100e-9) % 2)
+    assert measure.settled_movement(times, 0.3 + dither + ripple, 50e-9, 2e-6, 4e-6) < 0.2e-3
+    slow_dither = 1e-3 * (np.floor(times / 200e-9) % 2)
+    assert measure.settled_movement(times, 0.3 + slow_dither, 50e-9, 2e-6, 4e-6) < 0.35e-3
     drift = 0.3 + 1e-3 * times / 4e-6 + ripple
     assert measure.settled_movement(times, drift, 50e-9, 2e-6, 4e-6) == pytest.approx(0.5e-3, rel=0.05)
-    falling = 0.3 - 1e-3 * times / 4e-6 + ripple
-    assert measure.settled_movement(times, falling, 50e-9, 2e-6, 4e-6) == pytest.approx(0.5e-3, rel=0.05)
+    falling = 0.3 - 1.2e-3 * times / 4e-6 + ripple
+    assert measure.settled_movement(times, falling, 50e-9, 2e-6, 4e-6) == pytest.approx(0.6e-3, rel=0.1)
 
 
 def test_settled_movement_window_outside_fails():

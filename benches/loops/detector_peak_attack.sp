@@ -13,6 +13,6 @@ vdetector_peak_attack_inn detector_peak_attack_inn 0 dc 0.55
 * hold load
 idetector_peak_attack_load detector_peak_attack_out 0 dc 30u
 
-* loop opened between the hold and the pair B gate
+* loop opened between the hold and the pair A gate
 xdetector_peak_attack vdd 0 detector_peak_attack_inp detector_peak_attack_inn detector_peak_attack_ref detector_peak_attack_out detector_peak_attack_in detector_peak_attack_clamp detector_peak_attack_fast detector_peak_attack_ib agc_peak_track
 vdetector_peak_attack detector_peak_attack_in detector_peak_attack_out dc 0 ac 1
