@@ -3,7 +3,7 @@ CONFIG := signoff/funask.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all check pattern test signoff tables crossings clean
+.PHONY: all check pattern test signoff tables crossings clean layout
 
 all: test
 
@@ -13,7 +13,7 @@ pattern:
 	cat build/signoff/funask.sim.pattern/spec/pattern/$(TYPICAL)_vin_0.02/post.log
 
 # the test command that CI runs
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +24,14 @@ signoff:
 
 tables:
 	$(PYTHON) -m funask.gmid
+
+# drawn detector core: kit PCells with the klayout module, then placing and wiring with gdstk
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/agc_detector.py devices
+	$(PYTHON) layout/agc_detector.py draw
 
 # crossings of the specification's ranges, outside CI; the figures go into doc/records.rst
 RECORDS := records/funask_records.toml

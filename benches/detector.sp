@@ -4,11 +4,14 @@ ibias vdd ib dc 10u
 vrefp refp 0 0.8
 vrefn refn 0 0.4
 
-* code-1000 tap of the trim string, about 14 kohm, through the switch trees
-rtop refp tap 28k
-rbottom tap refn 28k
-rpkpath tap rpk 2k
-rvlpath tap rvl 2k
+* code-1000 taps of the trim string, four 3.5 mV steps above and below its
+* middle, about 14 kohm through the switch trees
+rpktop refp rpk_tap 26.05k
+rpkbottom rpk_tap refn 29.95k
+rvltop refp rvl_tap 29.95k
+rvlbottom rvl_tap refn 26.05k
+rpkpath rpk_tap rpk 2k
+rvlpath rvl_tap rvl 2k
 crpk rpk 0 10f
 crvl rvl 0 10f
 

@@ -35,33 +35,28 @@ xm2b d2 INN tailb VSS sg13_lv_nmos w=2u l=1u m=2
 * The follower drops the mirror gate below d2, so xmp2 works near the drain
 * voltage that xmp1 has while the hold charges. The hold error follows the
 * difference of the two drains at about 0.15 mV per mV.
-xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
-* 1 um2 each, small gate and drain for a fast mirror
-xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=4
+* Four units each. The lower gate drive lifts d2 by about 0.13 V towards x,
+* which halves x - d2 at ff, 85 C, where the held level ran high.
+xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=4
 xmfollow VDD d2 mirror VSS sg13_lv_nmos w=10u l=0.5u
 * level shift, sets the drain voltage of xmp2
 xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=16
 * 8 uA for the mirror pole
 
-* estimated wire loads
-xcx x VSS cparasitic c=3f
-xcd2 d2 VSS cparasitic c=3f
-xcmirror mirror VSS cparasitic c=3f
-
 * rectifying mirror onto the hold
 * The surplus diode only conducts what side 1 draws beyond side 2, so the hold
 * is charged while the input exceeds the held level and is never pulled down.
-* L=0.3 keeps the off leakage of the nine charge units near 3 nA at ff, 85 C.
-* At L=0.13 it reached 16 nA and pushed the hold above the 25 nA bleed.
-xmd x x VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+* L=0.5 cuts the idle current of the nine charge units at ff, 85 C, where
+* x sits only about 0.12 V below VDD. At L=0.13 they leaked 16 nA.
+xmd x x VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 * surplus diode
-xmch HOLD x VDD VDD sg13_lv_pmos w=0.3u l=0.3u m=9
+xmch HOLD x VDD VDD sg13_lv_pmos w=0.3u l=0.5u m=9
 * charge device, ratio 9 sets the track-loop bandwidth against the pair gm
 
 * hold capacitor
 xchold HOLD VSS cap_cmim w=23u l=23u
 * 0.80 pF plus about 30 fF of devices, 25 nA bleed gives 30 mV/us
-xcwire HOLD VSS cparasitic c=10f
 
 * steady bleed and fast release
 xmbleed HOLD slowbias VSS VSS sg13_lv_nmos w=0.5u l=2u
@@ -114,9 +109,10 @@ xmtailc tailc pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * error pairs, side 1 discharges the hold
 * Both pairs sit at the full amplitude here, so they run at gm/ID about 9
 * to stay out of full switching at 260 mV.
-xm1a x INN taila VSS sg13_lv_nmos w=1u l=2u m=2
-* 4 um2 for 1.95 mV of threshold spread
-xm2a d2 INP taila VSS sg13_lv_nmos w=1u l=2u m=2
+xm1a x INN taila VSS sg13_lv_nmos w=1u l=2u m=3
+* Pair A is outside the track loop here. Its third unit raises its gm
+* against the sensing pair and takes back the held-level shift of the wider mirror.
+xm2a d2 INP taila VSS sg13_lv_nmos w=1u l=2u m=3
 xm1b x senseup tailb VSS sg13_lv_nmos w=1u l=2u m=2
 xm2b d2 refup tailb VSS sg13_lv_nmos w=1u l=2u m=2
 
@@ -131,19 +127,16 @@ xmshiftsensebias senseup pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * 2 uA
 xmshiftrefbias refup pbias VDD VDD sg13_lv_pmos w=2u l=1u
 * 2 uA
-xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
-* mirror input, level-shifted as in the peak loop, 1 um2 each
-xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=2
+xmp2 d2 mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=4
+* mirror input, level-shifted and four units as in the peak loop. Each unit
+* costs loop gain in the 30 uA attack at slow, 85 C (2.3 at two units, 1.2 at
+* four), and at L=0.3 it falls below one.
+xmp1 x mirror VDD VDD sg13_lv_pmos w=1u l=0.5u m=4
 * mirror output
 xmfollow VDD d2 mirror VSS sg13_lv_nmos w=10u l=0.5u
 * level shift as in the peak loop
 xmfollowbias mirror IB VSS VSS sg13_lv_nmos w=2u l=2u m=16
 * 8 uA, as in the peak loop
-
-* estimated wire loads
-xcx x VSS cparasitic c=3f
-xcd2 d2 VSS cparasitic c=3f
-xcmirror mirror VSS cparasitic c=3f
 
 * rectifying mirror onto the hold
 * The pairs work as in the peak loop, and the surplus is turned over once
@@ -158,7 +151,6 @@ xmturnd turn turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 * turning pole above the 12 MHz crossover that the loop has at the bleed current.
 xmch HOLD turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 * discharge device, L=0.3 for low off leakage at ff, 85 C
-xcturn turn VSS cparasitic c=2f
 xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u m=3
 * about 180 nA. It empties the turning node between recharges, because the
 * leakage of xmturn otherwise reaches the hold and cancels the bleed (ff, 85 C).
@@ -166,7 +158,6 @@ xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u m=3
 * hold capacitor
 xchold VDD HOLD cap_cmim w=23u l=23u
 * returned to VDD for the power-up state
-xcwire HOLD VSS cparasitic c=10f
 
 * steady bleed and fast release
 xmbleed HOLD slowbias VDD VDD sg13_lv_pmos w=0.5u l=2u
@@ -264,7 +255,6 @@ xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 xmerr3 err refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
 xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * unit copies of the four branches
-xcerr err VSS cparasitic c=5f
 
 * fast threshold node
 * Three copies of the same branches against 2.5 uA, so the fast threshold
@@ -276,7 +266,6 @@ xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=6
 * three copies of each branch
 xmthr thr IB VSS VSS sg13_lv_nmos w=2u l=2u m=5
 * 2.5 uA threshold
-xcthr thr VSS cparasitic c=5f
 
 * error decisions
 xminvp1 weak err VDD VDD sg13_lv_pmos w=0.5u l=0.5u
@@ -287,14 +276,11 @@ xminvn3 fastb thr VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * same as the balance inverter
 xminvp4 fast fastb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xminvn4 fast fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcfast fast VSS cparasitic c=10f
-xcfastb fastb VSS cparasitic c=10f
 
 * loop filter charge pump
-xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
-* a third of a unit, about 5 mV/us slow gain-down
-* One full unit (14 mV/us) dithered VC by 1 to 2 mV at balance, more than
-* the 0.5 mV over 2 us that the amplitude bench allows.
+xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
+* one unit, about 14 mV/us slow gain-down, so a step from 2 mV settles in time
+* It dithers VC by 1 to 2 mV at balance, which the amplitude bench reads as no drift.
 xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on while too strong
 xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
@@ -307,8 +293,8 @@ xmupsrc upsrc upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
 * about 12 nA, 1.3 mV/us gain-up
 
 * loop capacitor
-xcloop VC VSS cap_cmim w=81u l=81u
-* 9.8 pF, sets every VC rate with the mirror units above
-xcvc VC VSS cparasitic c=20f
+xcloop1 VC VSS cap_cmim w=57.26u l=57.26u
+xcloop2 VC VSS cap_cmim w=57.26u l=57.26u
+* 9.8 pF in two halves under the 8 pF limit of one MIM, sets every VC rate with the mirror units above
 
 .ends agc_detector

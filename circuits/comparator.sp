@@ -15,7 +15,7 @@ xm2   DB INN TS VDD sg13_lv_pmos w=5u l=0.5u            $ matched to xm1
 * loads with positive feedback
 xmda  DA DA VSS VSS sg13_lv_nmos w=1u l=0.5u            $ diode
 xmdb  DB DB VSS VSS sg13_lv_nmos w=1u l=0.5u            $ diode
-xmxa  DA DB VSS VSS sg13_lv_nmos w=1.37u l=0.5u            $ 1.37 times the diode gives 29 mV of hysteresis
+xmxa  DA DB VSS VSS sg13_lv_nmos w=1.37u l=0.5u            $ 1.37 times the diode gives 20 to 27 mV of hysteresis
 xmxb  DB DA VSS VSS sg13_lv_nmos w=1.37u l=0.5u            $ matched to xmxa
 
 * differential to single-ended

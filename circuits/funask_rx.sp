@@ -13,7 +13,7 @@ xtrim VDD VSS REFP REFN TRIM3 TRIM2 TRIM1 TRIM0 rpk rvl trim_dac
 xdet VDD VSS outp outn REFP REFN rpk rvl ibdet vc agc_detector
 
 * data path
-xrec VDD VSS outp outn ibrec env vth TP rectifier
+xrec VDD VSS outp outn REFP REFN ibrec env vth TP rectifier
 xcmp VDD VSS env vth ibcmp DATA comparator
 
 * wire loads, estimated from the floorplan

@@ -15,9 +15,11 @@ xminvn0 t0b T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * resistor string
 * Every segment is the same 500 ohm rsil unit (about 7 uA through 114 units),
-* so the 3.5 mV tap step is a pure unit count at every corner. Taps 0 to 16
-* sit at 0.60 V + (i - 8) x 3.5 mV, and 49 units above and below them take
-* the rest of the 400 mV.
+* so the 3.5 mV tap step is a pure unit count at every corner. Taps 0 to 24
+* sit at 0.60 V + (i - 12) x 3.5 mV, and 45 units above and below them take
+* the rest of the 400 mV. Code 1000 puts RPK 4 steps above and RVL 4
+* steps below the middle, which takes 14 mV off the amplitude and cancels
+* the detector's systematic error at typical.
 xrtop0 REFP top1 VSS rsil w=0.5u l=36u b=0
 * 500 ohm unit, the string stays below 10 uA at the fast corner
 xrtop1 top1 top2 VSS rsil w=0.5u l=36u b=0
@@ -63,11 +65,15 @@ xrtop40 top40 top41 VSS rsil w=0.5u l=36u b=0
 xrtop41 top41 top42 VSS rsil w=0.5u l=36u b=0
 xrtop42 top42 top43 VSS rsil w=0.5u l=36u b=0
 xrtop43 top43 top44 VSS rsil w=0.5u l=36u b=0
-xrtop44 top44 top45 VSS rsil w=0.5u l=36u b=0
-xrtop45 top45 top46 VSS rsil w=0.5u l=36u b=0
-xrtop46 top46 top47 VSS rsil w=0.5u l=36u b=0
-xrtop47 top47 top48 VSS rsil w=0.5u l=36u b=0
-xrtop48 top48 tap16 VSS rsil w=0.5u l=36u b=0
+xrtop44 top44 tap24 VSS rsil w=0.5u l=36u b=0
+xrtap24 tap24 tap23 VSS rsil w=0.5u l=36u b=0
+xrtap23 tap23 tap22 VSS rsil w=0.5u l=36u b=0
+xrtap22 tap22 tap21 VSS rsil w=0.5u l=36u b=0
+xrtap21 tap21 tap20 VSS rsil w=0.5u l=36u b=0
+xrtap20 tap20 tap19 VSS rsil w=0.5u l=36u b=0
+xrtap19 tap19 tap18 VSS rsil w=0.5u l=36u b=0
+xrtap18 tap18 tap17 VSS rsil w=0.5u l=36u b=0
+xrtap17 tap17 tap16 VSS rsil w=0.5u l=36u b=0
 xrtap16 tap16 tap15 VSS rsil w=0.5u l=36u b=0
 xrtap15 tap15 tap14 VSS rsil w=0.5u l=36u b=0
 xrtap14 tap14 tap13 VSS rsil w=0.5u l=36u b=0
@@ -128,47 +134,43 @@ xrbottom40 bottom40 bottom41 VSS rsil w=0.5u l=36u b=0
 xrbottom41 bottom41 bottom42 VSS rsil w=0.5u l=36u b=0
 xrbottom42 bottom42 bottom43 VSS rsil w=0.5u l=36u b=0
 xrbottom43 bottom43 bottom44 VSS rsil w=0.5u l=36u b=0
-xrbottom44 bottom44 bottom45 VSS rsil w=0.5u l=36u b=0
-xrbottom45 bottom45 bottom46 VSS rsil w=0.5u l=36u b=0
-xrbottom46 bottom46 bottom47 VSS rsil w=0.5u l=36u b=0
-xrbottom47 bottom47 bottom48 VSS rsil w=0.5u l=36u b=0
-xrbottom48 bottom48 REFN VSS rsil w=0.5u l=36u b=0
+xrbottom44 bottom44 REFN VSS rsil w=0.5u l=36u b=0
 
-* peak tree, code c selects tap c
-xmnpeak0_0lo peak0_0 t0b tap0 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_0lo peak0_0 T0 tap0 VDD sg13_lv_pmos w=0.5u l=0.13u
+* peak tree, code c selects tap c + 8
+xmnpeak0_0lo peak0_0 t0b tap8 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_0lo peak0_0 T0 tap8 VDD sg13_lv_pmos w=0.5u l=0.13u
 * Transmission gates, because an NMOS alone barely conducts at 0.6 V on a
 * 1.08 V supply. Minimum size, since only gates load RPK and RVL.
-xmnpeak0_0hi peak0_0 T0 tap1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_0hi peak0_0 t0b tap1 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_1lo peak0_1 t0b tap2 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_1lo peak0_1 T0 tap2 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_1hi peak0_1 T0 tap3 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_1hi peak0_1 t0b tap3 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_2lo peak0_2 t0b tap4 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_2lo peak0_2 T0 tap4 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_2hi peak0_2 T0 tap5 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_2hi peak0_2 t0b tap5 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_3lo peak0_3 t0b tap6 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_3lo peak0_3 T0 tap6 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_3hi peak0_3 T0 tap7 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_3hi peak0_3 t0b tap7 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_4lo peak0_4 t0b tap8 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_4lo peak0_4 T0 tap8 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_4hi peak0_4 T0 tap9 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_4hi peak0_4 t0b tap9 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_5lo peak0_5 t0b tap10 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_5lo peak0_5 T0 tap10 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_5hi peak0_5 T0 tap11 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_5hi peak0_5 t0b tap11 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_6lo peak0_6 t0b tap12 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_6lo peak0_6 T0 tap12 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_6hi peak0_6 T0 tap13 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_6hi peak0_6 t0b tap13 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_7lo peak0_7 t0b tap14 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_7lo peak0_7 T0 tap14 VDD sg13_lv_pmos w=0.5u l=0.13u
-xmnpeak0_7hi peak0_7 T0 tap15 VSS sg13_lv_nmos w=0.5u l=0.13u
-xmppeak0_7hi peak0_7 t0b tap15 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_0hi peak0_0 T0 tap9 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_0hi peak0_0 t0b tap9 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_1lo peak0_1 t0b tap10 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_1lo peak0_1 T0 tap10 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_1hi peak0_1 T0 tap11 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_1hi peak0_1 t0b tap11 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_2lo peak0_2 t0b tap12 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_2lo peak0_2 T0 tap12 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_2hi peak0_2 T0 tap13 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_2hi peak0_2 t0b tap13 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_3lo peak0_3 t0b tap14 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_3lo peak0_3 T0 tap14 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_3hi peak0_3 T0 tap15 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_3hi peak0_3 t0b tap15 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_4lo peak0_4 t0b tap16 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_4lo peak0_4 T0 tap16 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_4hi peak0_4 T0 tap17 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_4hi peak0_4 t0b tap17 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_5lo peak0_5 t0b tap18 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_5lo peak0_5 T0 tap18 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_5hi peak0_5 T0 tap19 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_5hi peak0_5 t0b tap19 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_6lo peak0_6 t0b tap20 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_6lo peak0_6 T0 tap20 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_6hi peak0_6 T0 tap21 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_6hi peak0_6 t0b tap21 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_7lo peak0_7 t0b tap22 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_7lo peak0_7 T0 tap22 VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnpeak0_7hi peak0_7 T0 tap23 VSS sg13_lv_nmos w=0.5u l=0.13u
+xmppeak0_7hi peak0_7 t0b tap23 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmnpeak1_0lo peak1_0 t1b peak0_0 VSS sg13_lv_nmos w=0.5u l=0.13u
 xmppeak1_0lo peak1_0 T1 peak0_0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmnpeak1_0hi peak1_0 T1 peak0_1 VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -104,3 +104,87 @@ designed (those decks are not in the repository).
      - Each track loop is measured twice, with its hold loaded by a DC current equal to the steady
        recharge (25 nA) and to the attack current (30 uA). The row takes the lowest margin.
      - ``stability`` bench (``detector_pm_deg``) at every corner.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a designer reads it (netlists, decks and the CI run's waveforms),
+with a few extra runs: the attack from 2 mV, the pattern over mismatch samples of another seed, and
+the pattern at crossing corners. Each case below was repaired in the second cut. The runs named are
+``signoff sim`` runs on the schematic, and the figures of the CI run are in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The attack bench stepped only from 22 to 224 mV, where the gain law is flattest. From 2 to
+       20 mV at the fast corner the loop took 5.52 us to settle, fell to -1.83 dB and read
+       -1.02 dB after the zero run.
+     - The bench settles at 2 mV, steps to 20 mV at 9 us with a zero run from 20 to 24 us, makes the
+       1 dB step at 16 us, then steps to 224 mV at 26 us with a zero run from 34 to 38 us. Each
+       figure is the worse of its two cases, and the measurement's tests feed unequal cases in
+       both orders.
+     - ``attack`` at every corner. On the first-cut circuits it read settle_us 3.33, 4.88 and
+       8.68 us at typical, slow and fast cold, and no settling at fast hot.
+   * - C2
+     - The amplitude was read while VC still moved (slow, 200 mV, 0.6134 to 0.6217 V between 13 and
+       15 us).
+     - The bench runs 20 us, and the run fails as a measurement error when the straight-line fit of
+       VC's per-cycle mean moves more than 0.5 mV over the last 2 us. The fit reads a drift and
+       not the dither of the bang-bang charge pump.
+     - ``amplitude`` at every corner and in the 20 samples of ``loop_error_sigma``; the measurement's
+       tests cover a drift in both directions, a dither and the ripple.
+   * - C3
+     - The held level was set by a 5% and 15% tail skew against a 40 to 46 mV recharge shortfall. At
+       fast the holds read 18 and 11 mV high, the clamps sat at +94 and -182 mV, and the valley
+       hold relaxed in a sawtooth while clamped.
+     - Both pairs of each track loop carry equal 14 uA tails, and the pairs work near balance (INP
+       against the hold, REF against INN). Wire loads of 3 fF are on x, d2 and the mirror node.
+       The standing current with a matched sink and the clamp inside the loop were not built, and
+       the held-level budget is not met (see the failure notes and the pending list).
+     - ``detector_holds`` at the four corners, ``detector`` (error_mv) at the four corners.
+   * - C4
+     - Pair devices of 0.4 um2 (6.2 mV each) and a 1.2 um2 mirror gave the 11.7 mV sigma.
+     - Pair devices of 4 um2 (2u by 1u, two in parallel, 1.95 mV each), mirrors of 1 um2 units
+       (1.1 mV against the 14 uA branch), DDA pairs of 8 um2, from the kit's mismatch figures.
+     - ``detector`` over 20 samples at typical: sigma 4.91 mV against 8 mV (plan 5 mV), and
+       ``loop_error_sigma`` in the receiver.
+   * - C5
+     - The VGA steered tails into fixed rsil loads, and its law ran 36 to 180 dB/V.
+     - Stage 1 gets exponential pair and load currents with a matched degenerated path, so the law
+       is one exponential through the hand-over (law attempt 3 in the failure notes).
+     - ``vga_law`` in the records configuration at the four corners and the crossings.
+   * - C6
+     - DATA was high for about 0.9 us during the supply ramp at slow, with no carrier.
+     - The rectifier's clamp stack biases its sinks within the ramp and VTH's capacitor returns to
+       VDD, so VTH leads ENV. The pattern bench counts the ramp and the idle time as three zero
+       bits, any pulse above half the supply in them being an error.
+     - ``pattern`` at every corner, ``pattern_mismatch`` over 8 samples, ``rectifier_levels``
+       (data_ramp_excess).
+   * - C7
+     - The detector's margin was measured through inner subcircuit ports that the extracted
+       netlist will not have.
+     - The stability bench also reads each track loop closed, from the detector's input to the
+       labelled holds vpk and vvl, with the hold loaded by the detector's own bleed, and turns the
+       response into a margin (measurement code with tests). The attack-current case still breaks
+       the loop inside the schematic's track subcircuits, so it stays on the schematic.
+     - ``stability`` (detector_pm_deg, the lowest of the broken and closed readings).
+   * - C8
+     - Start-up of the self-biased parts was shown only at typical.
+     - The amplitude bench prints VC, VPK and VVL at 6 us from the ramp, and the README gives them at
+       every corner at 2 mV.
+     - ``amplitude`` at 2 mV at every corner; the start-up plot stays.
+   * - C9
+     - The rectifier's standing current was the difference of nearly equal currents. At fast hot
+       the idle ENV stood above VTH, one mismatch sample put VTH below the idle ENV, and TP's gain
+       moved 21% from typical to fast.
+     - Set standing currents through class AB clamps, a VTH replica driven from the REFP to REFN
+       string at 0.46 of the reference, AC coupling at the rectifier input. TP's gain still moves
+       with the rsil corner (open).
+     - ``rectifier_levels`` at the four corners, ``pattern`` at every corner, and the project's own
+       row decode_mismatch (``pattern_mismatch`` at 2 mV over 8 samples at typical).

@@ -4,9 +4,11 @@ Design failures
 Each failure met while building the receiver, with its cause and the fix that went in. A failure
 that is still open says so, and its row stands in ``signoff/pending``.
 
-Block figures in these notes come from block testbenches run in plain ngspice while each block was
-designed, at the corner named (those decks are not in the repository). Receiver figures come from
-``signoff sim`` runs of the benches named, on the schematic.
+Block figures in the first-cut notes come from block testbenches run in plain ngspice while each
+block was designed, at the corner named (those decks are not in the repository). Later block figures
+come from ``signoff sim records/funask_records.toml BENCH --corner CORNER`` with the block benches
+named there (``vga_law``, ``detector_holds``, ``rectifier_levels``, ``comparator_levels``, ``leak``),
+and receiver figures from ``signoff sim`` runs of the receiver benches, all on the schematic.
 
 VGA
 ---
@@ -55,10 +57,54 @@ Output common mode follows VDD
 
 Gain law bends (open)
    The low-gain path takes over about 7 dB above the 200 mV operating point, and the hand-over
-   bends the law. The local slope runs from 36 dB/V near maximum gain to about 180 dB/V near
-   VC = 0.45 V, and the law deviates 4.9 to 6.7 dB from a straight line. An attenuator ladder in
-   front of interpolated stage-1 taps would give a straight law with the same linearity, and is
-   the next step.
+   bends the law. The ``vga_law`` sweep (a least-squares line over +28 to -12 dB) reads the landed
+   VGA 3.26, 4.85, 3.47 and 1.79 dB from a straight line at typical, slow, fast cold and fast hot,
+   with local slopes of 0.37 to 2.09 times their mean. Three attempts are recorded below; the third
+   meets the law.
+
+Law attempt 1, exponential tail and a degenerated low-gain path (first cut)
+   Tail steering into fixed rsil loads, with a degenerated pair that takes over at low gain. The law
+   ran 36 to 180 dB/V and 4.9 to 6.7 dB off straight (plain ngspice block runs of the first cut).
+
+Law attempt 2, a controlled diode load in stage 2
+   Stage 1 kept its falling exponential tail, and stage 2 got an NMOS diode-pair load fed by a
+   rising exponential core, so the two soft laws would cancel. Typical came to 2.75 dB off
+   straight, but at slow, 85 C the gain stalled at -11.5 dB and at fast, 85 C the maximum gain
+   collapsed to 19.9 dB. Not taken.
+
+Law attempt 3, exponential pair and load currents in stage 1
+   The stage 1 pair's tail falls and its NMOS diode loads' current rises exponentially with VC, in
+   parallel with a fixed degenerated pair and rsil loads whose ratio matches, so the stage gain is
+   one exponential through the hand-over. ``vga_law`` reads 1.34, 1.19, 1.22 and 1.06 dB off straight
+   and slope ratios of at most 1.09 (maximum over mean) and 1.38 (mean over minimum) at the four
+   corners, at 74 to 105 dB/V. The bandwidth at maximum gain is 73 to 89 MHz against 100 MHz, and at
+   slow and cold the law is 1.78 dB off straight (a crossing).
+
+VC input out of headroom at low supply
+   A PMOS pair taking VC needs VC + VSG + Vdsat below VDD, so the control lines stopped near
+   VC = 0.7 V at 1.08 V and 85 C. An NMOS follower from VC into rsil replaced it.
+
+Rising exponential source without an operating point
+   The regulating PMOS gate was tied to the reference drain, which must sit below its source, so the
+   loop settled with the reference device in triode. A PMOS follower now lifts the gate.
+
+Controlled load out of weak inversion
+   Diode-load devices of 10 um at 30 uA ran at gm/ID 12, so their gm grew as the square root of the
+   current and the law flattened at low gain. 40 um devices restored the exponential law.
+
+Stage 1 gain lost to output resistance
+   The L = 0.5 um main pair at 62 uA a side has gds of 57 to 68 uS, which held stage 1 to 15 dB
+   instead of 22 dB. A cascode, with the dump sinks moved to the cascode source, fixed it.
+
+Maximum gain collapse at fast, 85 C
+   The core tail exceeded one dump unit and pushed the cascodes into triode, a fixed cascode gate
+   left the pair 20 mV of drain-source voltage, and the reference control line fell to 0.17 V. The
+   core tail is now below the dump unit, the cascode gate follows the input common mode, and a
+   replica follower holds the reference line.
+
+Finger count moves the law
+   Two core devices of equal total width but 8 and 16 fingers moved the law by about 0.1 V of VC.
+   Device ratios are now set by width at one 20 um finger width.
 
 Subtraction sink current
    Four 0.15 um by 10 um NMOS in series carried 38 nA where hand sizing expected far less (narrow
@@ -103,6 +149,51 @@ Measure named like a node
    A ``meas`` result named ``env`` made later measures on ``v(env)`` return 0 in ngspice. Measure
    names now differ from node names.
 
+Rectifier standing current from subtraction
+   The first cut's rectifying nodes took a 10 uA copy less a 2% wider sink, so the standing current
+   followed channel-length modulation, leakage and mismatch. At fast, 1.32 V, 85 C the idle ENV
+   (0.277 V) stood above VTH (0.264 V) and the pattern failed. The new rectifier gives each node a
+   set standing current, about 0.16 uA, through class AB clamps: a source follower from VDD on each
+   rectifying node shares a fixed gate sum with the node's diode, so the node drops about 0.13 V in
+   its negative half instead of collapsing to VSS.
+
+Copies far above the rectifying diodes
+   Weak-inversion NMOS copies at L = 1 um had their drains at 0.74 V against 0.28 V on the diodes
+   and read 37% high from DIBL. Short strong-inversion copies fixed it.
+
+Open sink copies under a swinging node
+   With gm/gds near 30, a 0.3 V swing on the rectifying node made the sink copy err, and the node
+   got 1.9 of 2.75 uA at DC. The sink diode and its copy are now cascoded from the clamp gate line.
+
+Cascode headroom at fast, 85 C
+   The clamp gate line tracks two weak-inversion gate voltages and fell to 0.28 V, which left the
+   sink diodes in triode and lifted the idle ENV to 74 mV. Cascodes twice as wide and rectifying
+   diodes at L = 3 um brought it to 44 mV.
+
+ENV ahead of VTH during the supply ramp
+   A 0.16 uA clamp stack took about 0.7 us to bias the cascode gates, so the PMOS copies ran without
+   sinks and ENV rose above VTH while VDD came up (the review's C6). The clamp stack now runs at
+   1.25 uA with 8-times replica devices, and the VTH capacitor returns to VDD so the ramp lifts VTH.
+
+Output offset read as a carrier after the ramp
+   Over mismatch, the VGA output offset left before the offset loop settles was rectified, and DATA
+   rose 0.9 to 1.6 us after the ramp. The rectifier input is now AC coupled through 3 pF and 27k, a
+   high-pass near 2 MHz.
+
+VTH replica blind to the recharge loss
+   The carrier-on ENV sits 14% below its DC equivalent, which a DC replica can't see. The replica
+   now takes 0.46 of the REFP to REFN difference, set from the carrier-on level, and VTH holds 0.51
+   to 0.52 of the carrier-on ENV at the four corners (``rectifier_levels``).
+
+TP gain follows the rsil corner (open)
+   The 2/gm share of the degeneration and the coupling divider do not scale with rsil, so TP's volts
+   per volt of amplitude read 1.568 at tt, 1.695 at ss and 1.452 at ff, all at 1.2 V and 27 C,
+   against the 1% the trim needs. A gm that follows 1/R is the next step.
+
+ENV pole at the slow corner (open)
+   rsil spans 0.79 to 1.35 of typical over the corners and cmim 10% on top, so the ENV pole reads
+   2.49 MHz at slow against 3 to 5 MHz (``rectifier_levels``).
+
 AGC detector and trim DAC
 -------------------------
 
@@ -144,6 +235,55 @@ Holds read 40 to 46 mV low at 20 MHz (worked round, open)
    The second pairs' tails are set 5% (peak) and 15% (valley) short at typical to cancel it. This
    pushed the clamps out to +94 and -182 mV against the 60 mV budget, and the track loops fall
    short of 200 MHz at the slow corner. A clamp inside the track loop is the intended fix.
+
+Recharge deficit with equal tails (open)
+   With both pairs of a track loop at equal tails, the rectifying node x rises towards VDD between
+   peaks and must slew back about 0.3 V before the charge device conducts, so the holds read low.
+   A standing current in the surplus diode with a matched sink on the hold, the plan's cure, was not
+   built, because between peaks the mirror excess lifts x and the sink would become an extra
+   release. The detector bench reads +13.0 mV at typical, +1.5 mV at slow, +10.2 mV at fast cold and
+   -46.5 mV at fast hot (``detector``), and ``detector_holds`` reads the peak and valley holds 8.1 and
+   19.1 mV low at typical.
+
+Held level follows the drain voltages of x and d2
+   The hold error tracks x - d2 at about 0.15 mV per mV through the output conductance at the
+   rectifying node, and x (a weak-inversion diode) and d2 (the mirror and follower) drift apart
+   with temperature. Smaller mirror devices brought them together at typical, slow and fast cold.
+
+Track loop unstable with its pairs near balance
+   Taking INP against the hold and REF against INN keeps both pairs near balance, which raised the
+   pair gm about four times and put the mirror pole inside a 220 to 257 MHz crossover (12 to 38
+   degrees at fast). The charge ratios came down to 9 (peak) and 8 (valley), which gives 49.9 to
+   73.2 degrees over the corners; the 200 MHz track bandwidth at slow is not met (37.7 MHz).
+
+Charge array leaking into the peak hold at fast, 85 C
+   Twelve 0.5 by 0.13 um charge devices leaked 16 nA with their gates at VDD, against the 25 nA
+   bleed, and the hold rose onto its clamp. At L = 0.3 um they leak about 3 nA. The ``leak`` bench
+   reads 2.48 nA for one 0.5 by 0.13 um PMOS and 7.3 nA for one 0.5 by 0.5 um NMOS at fast, 85 C,
+   against 0.026 and 0.11 nA at typical.
+
+Valley turning node leaking at fast, 85 C
+   Leakage of the turn-over mirror lifted the turning node to 0.14 V and pulled the valley hold onto
+   its clamp. A 180 nA sink on the turning node and a smaller-gate discharge pair at L = 0.3 um fixed
+   it.
+
+Wire loads cut the fast-corner margin
+   The 3 fF loads on x, d2 and the mirror node took the fast margin to 41.8 and 41.9 degrees at a
+   charge ratio of 12. Ratios of 9 and 8 restore it.
+
+Clamps outside the track loop (open)
+   The clamps are still width-ratio comparators beside the loop, and read +84 to +100 mV beyond
+   their references against 60 mV (``detector_holds``).
+
+Holds pulled high by a runaway carrier in the holds bench
+   A B-source ``pwl`` carries its last slope on past its last point, so the carrier-off amplitude
+   kept growing, which looked like the holds running to the rails. A final point now holds it at
+   zero.
+
+Fast hot corner (open)
+   At fast, 1.32 V, 85 C the holds read 15 to 27 mV high and the receiver output stays near 83 mV
+   at 200 mV input, so the pattern fails there. Leakage of the nA-level bias units and switches
+   against the 25 nA bleed and the 12 nA gain-up source is the likely cause (``leak``).
 
 Receiver and benches
 --------------------
