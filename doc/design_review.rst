@@ -152,13 +152,16 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
      - Pair devices of 0.4 um2 (6.2 mV each) and a 1.2 um2 mirror gave the 11.7 mV sigma.
      - Pair devices of 4 um2 (2u by 1u, two in parallel, 1.95 mV each), mirrors of 1 um2 units
        (1.1 mV against the 14 uA branch), DDA pairs of 8 um2, from the kit's mismatch figures.
-     - ``detector`` over 20 samples at typical: sigma 4.91 mV against 8 mV (plan 5 mV), and
-       ``loop_error_sigma`` in the receiver.
+     - ``detector`` over 20 samples at typical on the extracted layout: sigma 4.22 mV against 8 mV
+       (plan 5 mV) in the CI run at commit 1e6a88b, and ``loop_error_sigma`` in the receiver.
    * - C5
      - The VGA steered tails into fixed rsil loads, and its law ran 36 to 180 dB/V.
-     - Stage 1 gets exponential pair and load currents with a matched degenerated path, so the law
-       is one exponential through the hand-over (law attempt 3 in the failure notes).
-     - ``vga_law`` in the records configuration at the four corners and the crossings.
+     - Not repaired yet. Three attempts are recorded in the failure notes. The third (exponential
+       pair and load currents in stage 1 with a matched degenerated path) meets the law at the four
+       corners, but was not taken because its slow 200 mV amplitude run had not settled at 20 us
+       with the present VC rates.
+     - ``vga_law`` in the records configuration; the landed VGA reads 1.79 to 4.85 dB off a
+       straight line (pending).
    * - C6
      - DATA was high for about 0.9 us during the supply ramp at slow, with no carrier.
      - The rectifier's clamp stack biases its sinks within the ramp and VTH's capacitor returns to

@@ -78,7 +78,11 @@ Law attempt 3, exponential pair and load currents in stage 1
    one exponential through the hand-over. ``vga_law`` reads 1.34, 1.19, 1.22 and 1.06 dB off straight
    and slope ratios of at most 1.09 (maximum over mean) and 1.38 (mean over minimum) at the four
    corners, at 74 to 105 dB/V. The bandwidth at maximum gain is 73 to 89 MHz against 100 MHz, and at
-   slow and cold the law is 1.78 dB off straight (a crossing).
+   slow and cold the law is 1.78 dB off straight (a crossing). It was not taken. In the receiver
+   with the new detector and rectifier its 200 mV amplitude run at slow was still moving at 20 us
+   (VC 8.07 mV over the last 2 us), because -12 dB sits at VC = 0.83 V there and the detector's VC
+   rates suit the landed law. The landed VGA stays, and the law stays open until the VC rates are
+   set for the new slope.
 
 VC input out of headroom at low supply
    A PMOS pair taking VC needs VC + VSG + Vdsat below VDD, so the control lines stopped near
@@ -271,6 +275,43 @@ Wire loads cut the fast-corner margin
    The 3 fF loads on x, d2 and the mirror node took the fast margin to 41.8 and 41.9 degrees at a
    charge ratio of 12. Ratios of 9 and 8 restore it.
 
+Held level high at fast, 85 C (partly mended)
+   Between peaks x idles only about 0.12 V below VDD at fast hot, so the charge array conducted
+   about 35 nA with the input held steady, and x - d2 was 0.27 V. Four mirror units in both loops
+   lift d2 by about 0.13 V, L = 0.5 um on the peak surplus diode and charge devices cuts their idle
+   current, and three units on the valley pair A pull back the shift this gives at typical. The
+   detector bench went from -47.8 to -20.1 mV at fast hot (schematic), with +12.2, -10.2 and
+   +10.1 mV at typical, slow and fast cold; the valley hold alone still reads +35 mV there.
+
+Valley attack loop at slow, 85 C
+   The 30 uA valley attack has a DC loop gain of only 2.3. Four mirror units at L = 0.3 um took it
+   to 0.09, and cutting the valley pair B tail below 14 uA less 30/8 uA took it under one, where no
+   margin can be read. The valley offset is set through pair A's gm instead.
+
+Slow attack from 2 mV at typical
+   With the slow gain-down at a third of a unit (5 mV/us) the step from 2 to 20 mV took 7.8 us to
+   come within 1 dB at typical and 7.2 us at fast cold. One full unit (14 mV/us) brought fast cold
+   to 1.7 us and typical to 7.4 us in attack runs on the schematic detector before its fast hot
+   sizing; the rest at typical was the +14 mV systematic error. Both the full unit and the trim
+   centring went in.
+
+Loop hunting after the last changes (open)
+   The full slow gain-down unit, the detector's fast hot sizing and the trim centring went in
+   together and were first run in the receiver by the CI run at commit 1e6a88b. There the loop
+   hunts: VC moves 28 to 32 mV over the last 2 us at slow (20 and 200 mV), about 2 mV at typical
+   20 mV and in 19 of the 20 mismatch samples, the attack from 2 mV over-cuts to -2.8 dB at typical
+   and -3.9 dB at fast cold, and at slow the loop has not reached target 11 us after that step.
+   With a third of a unit and the earlier sizing, every amplitude run had settled (typical +0.59 dB,
+   slow 0.0 dB, fast cold +0.2 dB, fast hot -3.25 dB). Which of the three changes starts the hunt
+   has not been run apart yet.
+
+Trim code 1000 off the typical error
+   With the taps' middle at code 1000 the loop settled 14 mV high at typical (amplitude bench,
+   +0.59 dB), which also lifted the amplitude after each zero run to 1.43 dB. RPK and RVL at code
+   1000 now sit four 3.5 mV steps above and below the middle of a 24-step tap section, which
+   centres typical. The hot corners read 20 to 30 mV below the cold ones, so no single code
+   centres all four.
+
 Clamps outside the track loop (open)
    The clamps are still width-ratio comparators beside the loop, and read +84 to +100 mV beyond
    their references against 60 mV (``detector_holds``).
@@ -341,3 +382,39 @@ Recharge fragments on the clamp at the fast corner
    at the fast corner, onto the clamp, where the loop gain is below one and no phase margin can be
    read. The recharge fragments now hold 150 mV of DC input, which keeps the holds off the clamp
    at all three corners.
+
+Layout
+------
+
+Tap tiles abutted
+   Neighbouring tap tiles put contacts 0.14 um apart (Cnt.b), and ntap tiles carry nBuLay, which
+   needs 1.5 um of space (NBL.b). The ptap tiles are now spaced 0.4 um and the ntap tiles 2.2 um,
+   joined by Metal1 over the whole tile.
+
+Via pads on narrow fingers
+   Drain via pads on 0.3 um fingers were under the Metal1 area rule (M1.d), and a source pad 0.05 um
+   taller than its bar left a 0.17 um notch (M1.b). Pads are 0.32 by 0.30 um, and the bar's run-out
+   is as tall as the pad.
+
+Close via pads on one track
+   Two pads 0.45 um apart on a Metal4 track left a 0.05 um notch (M4.b). Pads closer than 0.9 um
+   are filled between.
+
+Separate wells of the level shifters
+   The valley level shifters' own NWells were 0.42 um apart (NW.b). They are now 8 um apart.
+
+Schematic refused by LVS
+   LVS refuses the schematic's ideal ``cparasitic`` wire loads, and one MIM can't exceed 8 pF or
+   5625 um2. The wire loads left the detector's schematic once it was drawn, and the 9.8 pF loop
+   capacitor became two equal halves.
+
+Wiring slowed the track loops
+   The first floorplan raised the detector bench's error from 12.0 to 18.3 mV. Tails and follower
+   biases under their pairs and trunks placed for the shortest tracks brought it to 15.4 mV; the
+   loop margin is about 7 degrees below the schematic's.
+
+Sigma between floorplans
+   detector_offset_sigma read 5.6 to 7.4 mV across floorplans of the same circuit, because the
+   extraction splits fingers into devices in another order and so changes each device's random
+   draw. With the parasitic capacitances removed from the extracted netlist it read 5.40 mV, and
+   5.63 mV with them, so the wiring itself adds about 0.2 mV.

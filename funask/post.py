@@ -61,12 +61,12 @@ def amplitude(folder):
     t, (vod,) = measure.read_wrdata(folder / "amplitude.txt", 1)
     t_hold, (vc, peak, valley) = measure.read_wrdata(folder / "startup.txt", 3)
     stop = t[-1]
+    start = [float(np.interp(STARTUP_PROBE_S, t_hold, trace)) for trace in (vc, peak, valley)]
+    print("at 6 us from the ramp: VC {:.4f} V, VPK {:.4f} V, VVL {:.4f} V".format(*start))
     movement = measure.settled_movement(t_hold, vc, 1 / CARRIER_HZ, stop - SETTLED_WINDOW_S, stop)
     if movement > SETTLED_VC_V:
         raise measure.MeasurementError(
             f"loop not settled: VC moves {movement * 1e3:.2f} mV over the last 2 us")
-    start = [float(np.interp(STARTUP_PROBE_S, t_hold, trace)) for trace in (vc, peak, valley)]
-    print("at 6 us from the ramp: VC {:.4f} V, VPK {:.4f} V, VVL {:.4f} V".format(*start))
     print(f"VC moves {movement * 1e3:.3f} mV over the last 2 us")
     _, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, stop - 1e-6, stop)
     mean = float(np.mean(cycles))

@@ -1,0 +1,119 @@
+Records outside CI
+==================
+
+These runs use ``records/funask_records.toml``, which adds the crossing corners and the block
+benches to the receiver's configuration. CI never runs it. Every figure is from the schematic,
+with the drawn detector's extracted netlist where the receiver is simulated.
+
+Crossings
+---------
+
+``make crossings`` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at six crossings:
+slow and cold (ss, 1.08 V, 0 C), fast and hot at the lowest supply (ff, 1.08 V, 85 C), sf and fs at
+1.2 V and 27 C, and slow and fast process with the opposite resistor and capacitor corners. It was
+started once at commit 1e6a88b, with three runs side by side next to a CI run, and stopped after
+the first three pattern runs because the CI run needed the machine. What finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pattern at 2 mV
+     - Pattern at 200 mV
+     - Amplitude at 20 mV
+   * - slow_1p08V_0C
+     - 0 bit errors
+     - 0 bit errors
+     - not run
+   * - fast_1p08V_85C
+     - 0 bit errors
+     - not finished
+     - not run
+   * - sf_1p20V_27C, fs_1p20V_27C
+     - not finished
+     - not finished
+     - not run
+   * - slow_passive_fast_1p08V_85C, fast_passive_slow_1p32V_0C
+     - not run
+     - not run
+     - not run
+
+The rest of the crossings are still to run, and they stand in the pending list.
+
+VGA gain law
+------------
+
+``signoff sim records/funask_records.toml vga_law --corner CORNER`` on the landed VGA (unchanged
+since commit 7f4aa0f) sweeps VC with the fixed-gain stage as its load and fits a straight line to
+the gain in dB from +28 to -12 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Law error (dB)
+     - Mean slope (dB/V)
+     - Local slope, max over mean and mean over min
+     - Gain range (dB)
+     - Bandwidth at maximum gain (MHz)
+   * - typ_1p20V_27C
+     - 3.26
+     - 114
+     - 1.71, 2.69
+     - 37.5 to -29.2
+     - 95
+   * - slow_1p08V_85C
+     - 4.85
+     - 100
+     - 2.09, 1.95
+     - 36.5 to -19.5
+     - 84
+   * - fast_1p32V_0C
+     - 3.47
+     - 117
+     - 1.74, 3.02
+     - 35.6 to -36.8
+     - 114
+   * - fast_1p32V_85C
+     - 1.79
+     - 65
+     - 1.21, 1.51
+     - 34.6 to -21.2
+     - 98
+   * - slow_1p08V_0C
+     - 3.78
+     - 141
+     - 2.04, 2.86
+     - 38.6 to -27.6
+     - 92
+
+The plan asks for 1.5 dB and a factor 1.5, so the law is open (the failure notes record three
+attempts).
+
+Off-state leakage
+-----------------
+
+``signoff sim records/funask_records.toml leak`` reads the drain current of one 0.5 um wide device
+with its gate at its source and its drain at the far rail, in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PMOS L 0.13 / 0.5 / 2 um
+     - NMOS L 0.13 / 0.5 / 2 um
+   * - typ_1p20V_27C
+     - 0.026 / 0.0028 / 0.0012
+     - 0.011 / 0.110 / 0.115
+   * - fast_1p32V_0C
+     - 0.10 / 0.0051 / 0.0026
+     - 0.025 / 0.19 / 0.17
+   * - fast_1p32V_85C
+     - 2.48 / 0.205 / 0.066
+     - 0.86 / 7.33 / 5.07
+   * - slow_1p08V_85C
+     - 0.028 / 0.013 / 0.0059
+     - 0.011 / 0.25 / 0.30
+
+At fast, 85 C a single short PMOS leaks a tenth of the 25 nA bleed, which is why the charge
+arrays on the holds moved to L = 0.5 um.

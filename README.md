@@ -8,7 +8,9 @@ holds the peak and the valley of the differential output, and a differential dif
 the gain control. A 4-bit trim of the loop offset is part of the macro.
 
 Every block is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim, sized from gm/ID tables that
-`funask/gmid.py` extracts from ngspice (`tables/`, generated, do not edit).
+`funask/gmid.py` extracts from ngspice (`tables/`, generated, do not edit). The AGC detector is
+drawn by a gdstk script (`layout/agc_detector.py`), and every receiver bench simulates its
+extracted netlist.
 
 ## Block diagram
 
@@ -22,57 +24,83 @@ Every block is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim, sized from 
                 REFP/REFN     RPK/RVL ◄── trim_dac ◄── TRIM[3:0]
 ```
 
+The rectifier also takes REFP and REFN, which set its VTH replica.
+
 | Block | File | Function |
 |---|---|---|
 | bias | `circuits/bias.sp` | one 10 uA line a block, mirrored from IBIAS |
 | vga | `circuits/vga.sp` | three NMOS pairs with steered tails, gain in dB linear in VC (VC = 0 is maximum gain) |
 | fixed_gain | `circuits/fixed_gain.sp` | degenerated pair, +12 dB set by rsil ratios, CMFB |
 | offset_integrator | `circuits/offset_integrator.sp` | degenerated gm-C integrator into the VGA's auxiliary pairs |
-| agc_detector | `circuits/agc_detector.sp` | clamped peak and valley holds with two-rate release, DDA, loop capacitor |
-| trim_dac | `circuits/trim_dac.sp` | rsil string between REFP and REFN, RPK and RVL taps |
-| rectifier | `circuits/rectifier.sp` | full-wave current rectifier, envelope filter, TP level, VTH replica |
+| agc_detector | `circuits/agc_detector.sp`, drawn by `layout/agc_detector.py` | peak and valley track loops with equal tails, clamped holds with two-rate release, DDA, loop capacitor |
+| trim_dac | `circuits/trim_dac.sp` | rsil string between REFP and REFN, RPK and RVL taps; code 1000 sits four steps off the middle to cancel the typical loop error |
+| rectifier | `circuits/rectifier.sp` | AC-coupled full-wave current rectifier with class AB clamps, envelope filter, TP level, VTH replica driven from REFP and REFN |
 | comparator | `circuits/comparator.sp` | hysteresis comparator and DATA buffer |
 | funask_rx | `circuits/funask_rx.sp` | the top, with estimated wire loads |
 
+The detector core, 105 MOS and four MIM capacitors on 47,870 um2, has its track-loop pairs, DDA
+pairs and track mirrors in ABBA groups with dummies, the two hold capacitors side by side, a ptap
+ring on VSS around each NMOS row and ntap strips in each NWell. The picture is made by
+`python3 layout/agc_detector.py plot` from the built GDS:
+
+![drawn detector core](doc/agc_detector_layout.png)
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), in runs of `signoff sim
-signoff/funask.toml BENCH --corner CORNER --at vin=VIN --samples 0` at commit 7f4aa0f, one bench at
-one corner, and for loop_error_sigma the same amplitude run with its 20 mismatch samples. The
-corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 0 C). The CI
-run of `.ci/run` on a clean clone at commit ff54950 (`signoff run` whole, SIGNOFF OPEN, 1566 s
-wall time on 8 cores) gave the same figures.
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit 1e6a88b (`signoff
+run` whole on both configurations; 3117 s wall time and 353.5 CPU minutes on 8 cores, part of it
+shared with a records run). The receiver's blocks are schematic except the AGC detector, which is
+its extracted layout in every receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow
+(ss, 1.08 V, 85 C), fast cold (ff, 1.32 V, 0 C) and fast hot (ff, 1.32 V, 85 C). A blank cell is a
+run whose figure could not be read, and its reason is in the pending list.
 
-| Row | Figure | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|---|
-| decode_typical | pattern.bit_errors at 20 mV | 0 | 0 | | | met |
-| decode | pattern.bit_errors at 2 mV / 200 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| decode_1mv (stretch) | pattern.bit_errors at 1 mV | 0 | 0 | 0 | 0 | met |
-| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | -0.11 / -0.09 / -0.14 | -0.35 / -0.32 / +0.10 | -0.82 / -0.78 / -0.80 | met |
-| attack_settle | attack.settle_us | at most 5 | 3.33 | 2.38 | 2.63 | met |
-| attack_fast (stretch) | attack.settle_us | at most 2 | 3.33 | 2.38 | 2.63 | unmet |
-| attack_undershoot | attack.low_db | at least -1.5 | -0.18 | -0.46 | -0.88 | met |
-| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.38 | 0.06 | -0.34 | met |
-| zero_run_low | attack.zero_run_low_db | at least -1.0 | 0.05 | -0.24 | -0.66 | met |
-| agc_loop_damping | attack.small_low_db | at least -0.25 | -0.36 | -0.57 | -1.14 | unmet |
-| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 11.7 | | | unmet |
-| trim_residual | trim.residual_mv | at most 3 mV | | | | not built |
-| noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.97 | 6.24 | met |
-| supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.012 | | | met |
-| offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | met |
-| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 62.5 | 68.2 | 55.7 | met |
-| cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | met |
-| model_agreement | model.agree_db | at most 0.5 | | | | not built |
+| Row | Figure | Limit | Typical | Slow | Fast cold | Fast hot | Status |
+|---|---|---|---|---|---|---|---|
+| decode_typical | pattern.bit_errors at 20 mV | 0 | 0 | | | | met |
+| decode | pattern.bit_errors at 2 / 200 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| decode_1mv (stretch) | pattern.bit_errors at 1 mV | 0 | 0 | 0 | 0 | 0 | met |
+| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 | | | | not judged |
+| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.14 / - / +0.14 | - / - / - | -0.17 / - / -0.17 | -1.77 / -1.74 / -1.74 | unmet |
+| attack_settle | attack.settle_us | at most 5 | 8.88 | - | 7.97 | - | unmet |
+| attack_undershoot | attack.low_db | at least -1.5 | -2.79 | -0.56 | -3.90 | -2.63 | unmet |
+| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.37 | 8.69 | 0.74 | -1.04 | unmet |
+| zero_run_low | attack.zero_run_low_db | at least -1.0 | -2.08 | -1.77 | -2.70 | -2.47 | unmet |
+| agc_loop_damping | attack.small_low_db | at least -0.25 | -1.48 | +10.3 | -1.49 | -2.37 | unmet |
+| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | - | | | | not measured |
+| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 4.22 | | | | met |
+| trim_residual | trim.residual_mv | at most 3 mV | | | | | not built |
+| noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.98 | 6.24 | 8.45 | met |
+| supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.06 | | | | met |
+| offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
+| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 43.9 | 55.0 | 42.4 | 50.8 | unmet |
+| cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
+| model_agreement | model.agree_db | at most 0.5 | | | | | not built |
 
-The supply current while receiving at 2 and 200 mV is 0.88 to 0.89 mA at slow and 1.15 mA at
-fast (same pattern runs). The noise figure includes the 200 ohm source, 1.8 nV/rtHz. In every
-corner the largest contributors are the stage-1 input pair of the VGA (2.8 nV/rtHz a device at
-typical, 3.4 at slow) and its PMOS loads (2.8, 3.3 at slow), then the stage-1 dump sinks
-(1.4 nV/rtHz). The lowest detector margin is the valley track loop at its attack current (55.7 degrees at
-fast). Loaded by the recharge current, the track loops cross over below 3 MHz with margins of 73
-to 91 degrees.
+The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, 109 devices and 10
+ports matched by LVS, 886 fF of extracted wiring, detector_offset_sigma met and the planted layout
+fault caught by LVS. The receiver configuration ends SIGNOFF OPEN with the items of
+`signoff/pending`. The loop now hunts at slow and, more gently, at typical 20 mV, and the attack
+from 2 mV over-cuts: the slow gain-down went from a third of a unit to a full unit in the last
+change, together with the detector's sizing for the fast hot corner, and neither was run in the
+receiver before this CI run (doc/failures.rst).
 
-The attack bench at typical (held values and output amplitude against time):
+The noise figure includes the 200 ohm source, 1.8 nV/rtHz. The lowest detector margins are the
+closed valley track loop of the extracted core (43.9 degrees at typical, 42.4 at fast cold); the
+schematic fragments read at least 46.9 degrees.
+
+VC, VPK and VVL at 6 us from the supply ramp, from the amplitude runs at 2 mV of the same CI run
+(the slow run did not settle, so its values were read from its start-up trace):
+
+| Corner | VC | VPK | VVL |
+|---|---|---|---|
+| typical | 0.203 V | 0.784 V | 0.399 V |
+| slow | 0.121 V | 0.866 V | 0.354 V |
+| fast cold | 0.168 V | 0.790 V | 0.391 V |
+| fast hot | 0.253 V | 0.775 V | 0.392 V |
+
+The plots below are from the first cut (commit 7f4aa0f) and are kept for the start-up picture; the
+attack bench has since changed to two 20 dB steps. The attack bench at typical (held values and
+output amplitude against time):
 
 ![attack](doc/attack_typical.png)
 
@@ -95,9 +123,10 @@ VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV:
 ## Set-up
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy and pytest (matplotlib for the plots), GNU make and `signoff`, the sign-off
-command installed on the design machines. signoff runs every bench at the three corners and
-judges each figure against the specification's limits. Its last line is the verdict, and only
+with numpy, pytest and gdstk (matplotlib for the plots), the klayout Python module in
+`$PYTHON_EXE` for the kit's device PCells, GNU make and `signoff`, the sign-off command installed on
+the design machines. signoff runs every bench at the four corners of the locked limits and judges
+each figure against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 The main job decodes the pattern at 20 mV, typical corner, and prints the sent and decided bits,
@@ -105,22 +134,31 @@ the bit errors and the supply current:
 
     make pattern
 
-The tests are pytest on the measurement code, then `signoff run signoff/funask.toml` whole. This
-is what CI (`.ci/run`) calls:
+The tests are pytest on the measurement code, then `make layout` builds the detector core into
+`build/layout/`, and `signoff run` runs each configuration in `signoff/` whole: `funask.toml` for
+the receiver and `agc_detector.toml` (kind analog) for the drawn core, with its DRC, LVS and the
+row detector_offset_sigma. This is what CI (`.ci/run`) calls:
 
     make check
 
 The gm/ID tables are remade by `make tables`. `python3 -m funask.plots` draws the attack and
-start-up plots from a bench's run folder.
+start-up plots from a bench's run folder. Block sweeps and the crossings of the specification's
+ranges are in `records/funask_records.toml`, which CI never runs. One bench at one corner runs as
+
+    signoff sim records/funask_records.toml vga_law --corner slow_1p08V_85C
+
+and `make crossings` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at every crossing.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, and the top `funask_rx.sp` |
-| `benches/` | ngspice decks: pattern, amplitude, attack, noise, stability, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`) and the loop fragments in `benches/loops/` |
+| `layout/` | the detector core's drawing script and its small drawing kit (`kit.py`) |
+| `benches/` | ngspice decks: pattern, pattern over mismatch, amplitude, attack, noise, stability, detector, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`, `pattern_source.sp`), the loop fragments in `benches/loops/`, and the block benches of the records configuration |
+| `records/` | the records configuration: crossing corners and block benches, outside CI |
 | `funask/` | gm/ID table generator, measurements (bit decisions, per-cycle amplitude, settling, phase margin), bench post-processing, plots |
 | `tables/` | gm/ID, ft, intrinsic gain and FO4 delay tables at the three corners (generated) |
-| `tests/` | pytest cases, inputs in `tests/cases/`, the planted fault in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | pytest cases, inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, both configurations and the pending list |
 | `doc/` | design review, design failures, plots |
