@@ -78,11 +78,13 @@ run whose figure could not be read, and its reason is in the pending list.
 
 The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, 109 devices and 10
 ports matched by LVS, 886 fF of extracted wiring, detector_offset_sigma met and the planted layout
-fault caught by LVS. The receiver configuration ends SIGNOFF OPEN with the items of
-`signoff/pending`. The loop now hunts at slow and, more gently, at typical 20 mV, and the attack
-from 2 mV over-cuts: the slow gain-down went from a third of a unit to a full unit in the last
-change, together with the detector's sizing for the fast hot corner, and neither was run in the
-receiver before this CI run (doc/failures.rst).
+fault caught by LVS. The receiver configuration ended SIGNOFF FAIL in that run, because its pending
+list did not yet name the loop rows. The pending list now names every item that failed there, so
+the same run should end SIGNOFF OPEN, but that has not been run yet. The loop now hunts at slow
+and, more gently, at typical 20 mV, and the attack from 2 mV over-cuts. Three changes went in
+together before this run: the slow gain-down went from a third of a unit to a full unit, the
+detector was sized for the fast hot corner, and code 1000 of the trim DAC was centred on the
+typical error. No receiver run saw them before (doc/failures.rst).
 
 The noise figure includes the 200 ohm source, 1.8 nV/rtHz. The lowest detector margins are the
 closed valley track loop of the extracted core (43.9 degrees at typical, 42.4 at fast cold); the
