@@ -303,7 +303,9 @@ Loop hunting after the last changes (open)
    and -3.9 dB at fast cold, and at slow the loop has not reached target 11 us after that step.
    With a third of a unit and the earlier sizing, every amplitude run had settled (typical +0.59 dB,
    slow 0.0 dB, fast cold +0.2 dB, fast hot -3.25 dB). Which of the three changes starts the hunt
-   has not been run apart yet.
+   has not been run apart yet. The full unit is the first suspect, because the first cut met the
+   same over-cut with 14 mV/us of slow gain-down against the holds' 30 mV/us bleed ("Loop
+   over-cuts after a 1 dB step" above).
 
 Trim code 1000 off the typical error
    With the taps' middle at code 1000 the loop settled 14 mV high at typical (amplitude bench,
