@@ -119,15 +119,20 @@ def cycle_amplitude(t, vod, period, start, stop):
     t, vod = _check_trace(t, vod)
     if start < t[0] or stop > t[-1] or stop - start < period:
         raise MeasurementError("window outside the trace or shorter than one cycle")
-    cycles = int(math.floor((stop - start) / period + 1e-9))
     points = 64
+    centres, samples = _cycle_samples(t, vod, period, start, stop, points)
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
-    grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
-    samples = np.interp(grid.ravel(), t, vod).reshape(cycles, points)
     in_phase = 2 * samples @ np.cos(phase) / points
     quadrature = 2 * samples @ np.sin(phase) / points
-    centres = start + period * (np.arange(cycles) + 0.5)
     return centres, np.hypot(in_phase, quadrature)
+
+
+def _cycle_samples(t, v, period, start, stop, points):
+    """Each whole cycle from `start` resampled at `points` uniform phases; returns centres and rows."""
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
+    centres = start + period * (np.arange(cycles) + 0.5)
+    return centres, np.interp(grid.ravel(), t, v).reshape(cycles, points)
 
 
 def to_db(amplitude, target):
@@ -226,10 +231,7 @@ def settled_movement(t, v, period, start, stop):
     t, v = _check_trace(t, v)
     if start < t[0] or stop > t[-1] or stop - start < 2 * period:
         raise MeasurementError("settling window outside the trace or shorter than two cycles")
-    cycles = int(math.floor((stop - start) / period + 1e-9))
-    points = 32
-    grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
-    means = np.interp(grid.ravel(), t, v).reshape(cycles, points).mean(axis=1)
-    centres = start + period * (np.arange(cycles) + 0.5)
+    centres, samples = _cycle_samples(t, v, period, start, stop, 32)
+    means = samples.mean(axis=1)
     slope = np.polyfit(centres - centres[0], means, 1)[0]
     return float(abs(slope) * (stop - start))
