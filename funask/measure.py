@@ -73,6 +73,27 @@ def decide_bits(t, data, first_bit, bit_time, count, threshold, max_latency):
     return (samples > threshold).astype(int), latency
 
 
+def decision_margin(t, envelope, threshold, first_bit, bit_time, bits, latency):
+    """Smallest distance of the envelope from the threshold, on the right side, in each bit's
+    middle half delayed by `latency`.  A bit read on the wrong side gives a negative margin."""
+    t, envelope = _check_trace(t, envelope)
+    _, threshold = _check_trace(t, threshold)
+    if latency < 0 or latency >= bit_time:
+        raise MeasurementError("latency outside one bit time")
+    end = first_bit + len(bits) * bit_time + latency
+    if t[0] > first_bit or t[-1] < end:
+        raise MeasurementError("envelope trace does not span the pattern and its latency")
+    lowest = np.inf
+    for index, bit in enumerate(bits):
+        start = first_bit + (index + 0.25) * bit_time + latency
+        inside = (t >= start) & (t <= start + 0.5 * bit_time)
+        if not np.any(inside):
+            raise MeasurementError("envelope trace has no sample inside a bit")
+        distance = envelope[inside] - threshold[inside]
+        lowest = min(lowest, float(np.min(distance if bit else -distance)))
+    return lowest
+
+
 def idle_bits(t, data, supply, first_bit, bit_time, count):
     """Bits of the idle time before the carrier, one a `bit_time` from `first_bit`.
 

@@ -42,7 +42,7 @@ def emit(name, value):
 
 
 def pattern(folder, bits=PATTERN):
-    t, (data, envelope, supply) = measure.read_wrdata(folder / "pattern.txt", 3)
+    t, (data, envelope, supply, env, vth) = measure.read_wrdata(folder / "pattern.txt", 5)
     threshold = float(np.median(supply)) / 2
     sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(bits), 0.5, 0.0)
     if list(sent) != measure.parse_bits(bits):
@@ -55,6 +55,8 @@ def pattern(folder, bits=PATTERN):
     print(f"sent    {''.join(map(str, sent))} (the first {IDLE_BITS} bits are the ramp and idle time)")
     print(f"decided {''.join(map(str, decided))} (latency {latency * 1e9:.0f} ns)")
     emit("bit_errors", measure.bit_errors(sent, decided))
+    margin = measure.decision_margin(t, env, vth, FIRST_BIT_S, BIT_S, sent[IDLE_BITS:], latency)
+    emit("margin_mv", margin * 1e3)
 
 
 def amplitude(folder):

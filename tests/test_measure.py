@@ -239,3 +239,50 @@ def test_settled_movement_window_outside_fails():
     times = np.arange(0, 4e-6, 0.5e-9)
     with pytest.raises(measure.MeasurementError):
         measure.settled_movement(times, 0 * times, 50e-9, 3e-6, 5e-6)
+
+
+# decision margin
+
+def margin_traces(bits, one_level, zero_level, latency=0.2e-6, first=15e-6, bit=1e-6):
+    times = np.arange(0, first + (len(bits) + 1) * bit, 5e-9)
+    threshold = np.full_like(times, 0.1)
+    envelope = np.full_like(times, 0.1 - zero_level)
+    for index, value in enumerate(bits):
+        start = first + index * bit + latency
+        inside = (times >= start) & (times < start + bit)
+        envelope[inside] = 0.1 + one_level if value else 0.1 - zero_level
+    return times, envelope, threshold
+
+
+@pytest.mark.parametrize("one_level, zero_level, expected", [(0.05, 0.03, 0.03), (0.03, 0.05, 0.03)])
+def test_decision_margin_takes_the_nearer_side(one_level, zero_level, expected):
+    times, envelope, threshold = margin_traces([1, 0, 1, 1, 0], one_level, zero_level)
+    margin = measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 0, 1, 1, 0], 0.2e-6)
+    assert margin == pytest.approx(expected, abs=1e-9)
+
+
+def test_decision_margin_is_negative_for_a_wrong_bit():
+    times, envelope, threshold = margin_traces([1, 0, 1], 0.05, 0.02)
+    margin = measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 1, 1], 0.2e-6)
+    assert margin == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_decision_margin_needs_the_latency():
+    # read without the latency, the early quarter of each bit still shows the previous bit
+    times, envelope, threshold = margin_traces([1, 0], 0.05, 0.03, latency=0.4e-6)
+    margin = measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 0], 0.0)
+    assert margin < 0
+    assert measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 0], 0.4e-6) > 0
+
+
+def test_decision_margin_rejects_bad_input():
+    times, envelope, threshold = margin_traces([1, 0], 0.05, 0.03)
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_margin(times, envelope[:-3], threshold, 15e-6, 1e-6, [1, 0], 0.2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_margin(times[:2000], envelope[:2000], threshold[:2000], 15e-6, 1e-6, [1, 0], 0.2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 0], 1.5e-6)
+    envelope[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_margin(times, envelope, threshold, 15e-6, 1e-6, [1, 0], 0.2e-6)

@@ -23,7 +23,10 @@ def pattern_folder(tmp_path, bits, latency, idle_pulse=None, pattern=PATTERN):
     supply = np.minimum(times / 1e-6, 1.0) * 1.2
     if idle_pulse is not None:
         data[(times >= idle_pulse) & (times < idle_pulse + 0.3e-6)] = supply[times >= idle_pulse][0]
-    write_columns(tmp_path / "pattern.txt", times, data, envelope_trace(times, pattern), supply)
+    envelope = envelope_trace(times, pattern)
+    # receiver ENV follows the carrier 0.1 us late, 40 mV either side of VTH
+    env = 0.2 + 0.04 * (2 * np.interp(times - 0.1e-6, times, envelope) - 1)
+    write_columns(tmp_path / "pattern.txt", times, data, envelope, supply, env, np.full_like(times, 0.2))
     return tmp_path
 
 
@@ -31,6 +34,7 @@ def test_pattern_counts_errors(tmp_path, capsys):
     post.pattern(pattern_folder(tmp_path, PATTERN, 200e-9))
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
+    assert "margin_mv = 40" in out
     assert "sent    000" + post.PATTERN in out
     flipped = list(PATTERN)
     flipped[0] ^= 1
