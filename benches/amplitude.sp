@@ -18,7 +18,7 @@ cpn inn 0 1p
 
 .control
 save v(xrx.outp) v(xrx.outn) v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
-tran 1n 20u 0 1n
+tran 1n 24u 0 1n
 wrdata startup.txt v(xrx.vc) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
 let vod = v(xrx.outp) - v(xrx.outn)
 wrdata amplitude.txt vod

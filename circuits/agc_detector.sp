@@ -77,7 +77,16 @@ xmcp2 clampd clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
 * comparator load diode
 xmcp1 clampout clampd VDD VDD sg13_lv_pmos w=1u l=0.5u
 * comparator load output
-xmpull x clampout VDD VDD sg13_lv_pmos w=1u l=0.13u
+* The comparator output only falls to its tail node, about 0.45 V below the
+* hold, where the pull-up gives less than the surplus at the slow corner and
+* the hold runs on towards VDD. A buffer with a high threshold restores the swing.
+xmbufp1 clampmid clampout VDD VDD sg13_lv_pmos w=1u l=0.5u
+xmbufn1 clampmid clampout VSS VSS sg13_lv_nmos w=0.3u l=1u
+* weak NMOS puts the threshold near 0.65 V, above the comparator's low level
+xmbufp2 clampgate clampmid VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmbufn2 clampgate clampmid VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter, drives only the pull-up gate
+xmpull x clampgate VDD VDD sg13_lv_pmos w=1u l=0.13u
 * sources more than the 28 uA surplus with the gate at VSS, kept small for the gate node
 
 .ends agc_peak_track
@@ -223,11 +232,12 @@ xmdtn dtailn IB VSS VSS sg13_lv_nmos w=2u l=2u m=4
 xmdn1 peakbranch vpk dtailn VSS sg13_lv_nmos w=4u l=1u m=2
 * weak inversion, gm/ID about 22, 8 um2 for 1.4 mV of spread
 xmdn2 refpbranch REFP dtailn VSS sg13_lv_nmos w=4u l=1u m=2
-xmdpd1 peakbranch peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
-* peak branch diode
-xmdpd2 refpbranch refpbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
+xmdpd1 peakbranch peakbranch VDD VDD sg13_lv_pmos w=6u l=4u m=2
+* peak branch diode, wide for a low VSG, so the pair on a hold near its clamp
+* keeps its drain headroom at 1.08 V
+xmdpd2 refpbranch refpbranch VDD VDD sg13_lv_pmos w=6u l=4u m=2
 * REFP branch diode
-xmdpf refpflip refpbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
+xmdpf refpflip refpbranch VDD VDD sg13_lv_pmos w=6u l=4u m=2
 * REFP branch turned over
 xmdnf refpflip refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * REFP branch as a sink
@@ -250,7 +260,7 @@ xmdpv valleyflip valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * valley branch as a source
 
 * balance node, high while too strong
-xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=2
+xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=6u l=4u m=2
 xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 xmerr3 err refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
 xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
@@ -259,7 +269,7 @@ xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * fast threshold node
 * Three copies of the same branches against 2.5 uA, so the fast threshold
 * (about 30 mV of DDA error) moves with the pair offsets and the trim.
-xmthr1 thr peakbranch VDD VDD sg13_lv_pmos w=1u l=4u m=6
+xmthr1 thr peakbranch VDD VDD sg13_lv_pmos w=6u l=4u m=6
 xmthr2 thr valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=6
 xmthr3 thr refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=6
 xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=6
@@ -278,13 +288,15 @@ xminvp4 fast fastb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xminvn4 fast fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * loop filter charge pump
-xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
-* one unit, about 14 mV/us slow gain-down, so a step from 2 mV settles in time
-* It dithers VC by 1 to 2 mV at balance, which the amplitude bench reads as no drift.
+xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
+* a third of a unit, about 5 mV/us slow gain-down
+* With the present VGA law a full unit cuts faster than the holds bleed,
+* and the over-cut then takes the slow gain-up over 10 us to recover.
 xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on while too strong
-xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
-* six units, about 97 mV/us in all while fast, 6 dB/us
+xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=4
+* four units, about 65 mV/us in all while fast
+* Six units over-cut the start-up by 2 dB at typical before the holds released.
 xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
 * on beyond the fast threshold
 xmupsw VC weak upsrc VSS sg13_lv_nmos w=0.5u l=0.13u

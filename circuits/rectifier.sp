@@ -3,43 +3,52 @@
 
 * bias mirror
 xmb   IB IB VSS VSS sg13_lv_nmos w=3u l=2u m=2          $ IB diode 10 uA, L 2u for copy accuracy
-xmtp  SP IB VSS VSS sg13_lv_nmos w=3u l=2u m=4          $ tail 20 uA
-xmtn  SN IB VSS VSS sg13_lv_nmos w=3u l=2u m=4          $ tail 20 uA
+xmtp  SP SD VDD VDD sg13_lv_pmos w=2u l=2u m=20         $ tail 25 uA
+xmtn  SN SD VDD VDD sg13_lv_pmos w=2u l=2u m=20         $ tail 25 uA
+xmip  XA IB VSS VSS sg13_lv_nmos w=3u l=2u m=2          $ 10 uA through xm1
+xmin  XB IB VSS VSS sg13_lv_nmos w=3u l=2u m=2          $ 10 uA through xm2
 
 * input coupling, high-pass near 2 MHz
 * The pair is AC coupled, so the output offset that the offset loop has not yet
 * cancelled after the supply ramp reads as no carrier.
-xcip  INP GP cap_cmim w=45u l=45u                       $ 3 pF, passes about 0.8 of the carrier
+xcip  INP GP cap_cmim w=45u l=45u                       $ 3 pF
 xcin  INN GN cap_cmim w=45u l=45u                       $ matched to xcip
-xrgp  GP QB VSS rsil w=0.5u l=2000u b=0                 $ 27k to the replica's 0.62 V tap
-xrgn  GN QB VSS rsil w=0.5u l=2000u b=0                 $ matched to xrgp
+xrgp  GP QG VSS rsil w=0.5u l=2000u b=0                 $ 27k
+xrgn  GN QG VSS rsil w=0.5u l=2000u b=0                 $ matched to xrgp
+xrga  REFN QG VSS rsil w=0.5u l=5000u b=0               $ 67k, QG near 0.27 V
+xrgb  QG VSS VSS rsil w=0.5u l=10000u b=0               $ 135k, 2 uA from REFN
 
-* degenerated pair, 4.6 uA peak through xrs at 200 mV
-* The tails are over four times the peak signal current, so neither side
-* leaves weak inversion and 2/gm stays near a seventh of the degeneration.
-xm1   DA GP SP VSS sg13_lv_nmos w=8u l=0.5u m=4        $ gm/ID 21 at 20 uA
-xm2   DB GN SN VSS sg13_lv_nmos w=8u l=0.5u m=4        $ matched to xm1
-xrs   SP SN VSS rsil w=0.5u l=2300u b=0                  $ 31k
+* flipped voltage followers around the degeneration
+* Each source follows its gate exactly, so the current in xrs is the input over
+* its resistance, with no 2/gm share. The input devices sit in their own wells
+* with the bulk on the source, which keeps the body effect out of the follower.
+* xrs is kept short because its own capacitance adds a quadrature current to
+* the shunt devices.
+xm1   XA GP SP SP sg13_lv_pmos w=16u l=0.5u             $ 10 uA, gm/ID 17
+xm2   XB GN SN SN sg13_lv_pmos w=16u l=0.5u             $ matched to xm1
+xmfa  MA XA VSS VSS sg13_lv_nmos w=4u l=1u m=4          $ 15 uA plus the signal, gm/ID 18
+xmfb  MB XB VSS VSS sg13_lv_nmos w=4u l=1u m=4          $ matched to xmfa
+xmca  SP VCL MA VSS sg13_lv_nmos w=16u l=0.5u m=4        $ holds MA at the copies' drain level
+xmcb  SN VCL MB VSS sg13_lv_nmos w=16u l=0.5u m=4        $ matched to xmca
+xrs   SP SN VSS rsil w=0.5u l=1610u b=0                  $ 21.7k, 9.2 uA peak at 200 mV
 
-* half-scale copies, i into RA and -i into RB
-xmpa  DA DA VDD VDD sg13_lv_pmos w=4u l=1u m=4          $ 20 uA diode, gm/ID 10
-xmpb  DB DB VDD VDD sg13_lv_pmos w=4u l=1u m=4          $ matched to xmpa
-xmca  RA DA VDD VDD sg13_lv_pmos w=4u l=1u m=2          $ half of A into RA
-xmcb  RB DB VDD VDD sg13_lv_pmos w=4u l=1u m=2          $ half of B into RB
-xmfa  FA DA VDD VDD sg13_lv_pmos w=4u l=1u m=2          $ half of A to its sink diode
-xmfb  FB DB VDD VDD sg13_lv_pmos w=4u l=1u m=2          $ half of B to its sink diode
-* sink mirrors, cascoded from VCL
-* The lv NMOS has a gm/gds near 30, so an open sink copy under the rectifying
-* node's 0.3 V swing errs by a sixth of the signal. The cascodes hold the sink
-* diodes and copies at the same drain voltage.
-xmga  GA FA VSS VSS sg13_lv_nmos w=4u l=1u m=2          $ 10 uA, gm/ID 17
-xmgb  GB FB VSS VSS sg13_lv_nmos w=4u l=1u m=2          $ matched to xmga
-xmha  FA VCL GA VSS sg13_lv_nmos w=16u l=0.5u            $ holds GA near 0.16 V
-xmhb  FB VCL GB VSS sg13_lv_nmos w=16u l=0.5u            $ matched to xmha
-xmka  KA FB VSS VSS sg13_lv_nmos w=4u l=1u m=2          $ half of B out of RA
-xmkb  KB FA VSS VSS sg13_lv_nmos w=4u l=1u m=2          $ half of A out of RB
-xmja  RA VCL KA VSS sg13_lv_nmos w=16u l=0.5u            $ as xmha
-xmjb  RB VCL KB VSS sg13_lv_nmos w=16u l=0.5u            $ as xmha
+* quarter-scale copies, -i/2 into RA and i/2 into RB
+* Every NMOS copy is cascoded from VCL, so it sees the drain level of xmfa.
+xmka  KA XA VSS VSS sg13_lv_nmos w=4u l=1u              $ a quarter of A out of RA
+xmkb  KB XB VSS VSS sg13_lv_nmos w=4u l=1u              $ a quarter of B out of RB
+xmja  RA VCL KA VSS sg13_lv_nmos w=16u l=0.5u            $ as xmca
+xmjb  RB VCL KB VSS sg13_lv_nmos w=16u l=0.5u            $ as xmca
+xmga  GA XA VSS VSS sg13_lv_nmos w=4u l=1u              $ a quarter of A to its source diode
+xmgb  GB XB VSS VSS sg13_lv_nmos w=4u l=1u              $ a quarter of B to its source diode
+xmha  FA VCL GA VSS sg13_lv_nmos w=16u l=0.5u            $ as xmca
+xmhb  FB VCL GB VSS sg13_lv_nmos w=16u l=0.5u            $ as xmca
+xmpa  FA FA VDD VDD sg13_lv_pmos w=4u l=1u              $ 3.75 uA diode, gm/ID 11
+xmpb  FB FB VDD VDD sg13_lv_pmos w=4u l=1u              $ matched to xmpa
+* The source copies work 0.4 V further from VDD than their diodes, and at
+* gm/gds near 115 that adds 3.6% to the current. They are drawn 3.7% narrower
+* so that the rectifying nodes idle at the clamp current alone.
+xmcn  RA FB VDD VDD sg13_lv_pmos w=3.85u l=1u            $ a quarter of B into RA
+xmcp  RB FA VDD VDD sg13_lv_pmos w=3.85u l=1u            $ a quarter of A into RB
 
 * rectifying diodes
 * The copies' drains sit 0.3 to 0.6 V above the diodes, so the devices are long
@@ -71,15 +80,15 @@ xmpf  ENV ES VDD VDD sg13_lv_pmos w=4u l=2u m=2         $ envelope copy
 * The ripple at ET averages on the shared gate, so the large slow pair still
 * copies the mean current exactly.
 xmpt  ET ET VDD VDD sg13_lv_pmos w=8u l=8u m=2          $ gm/ID 10, large area for matching
-xmpu  TP ET VDD VDD sg13_lv_pmos w=8u l=8u m=2          $ test point copy
-xmsp  TP SD VDD VDD sg13_lv_pmos w=0.8u l=2u            $ 0.5 uA, lifts the idle TP above 0.1 V
+xmpu  TP ET VDD VDD sg13_lv_pmos w=8u l=8u m=4          $ twice the summed current
+xmsp  TP SD VDD VDD sg13_lv_pmos w=2u l=2u              $ 1.25 uA, lifts the idle TP above 0.1 V
 
 * envelope filter, pole near 4 MHz
 xrenv ENV VSS VSS rsil w=0.5u l=5045u b=0               $ 68k, ENV near 0.17 V at 200 mV
 xcenv ENV VSS cap_cmim w=16u l=16u                      $ 0.4 pF, the rest is the mirror and wiring
 
 * test point level
-xrtp  TP VSS VSS rsil w=0.5u l=8900u b=0                $ 120k, TP near 0.36 V at 200 mV
+xrtp  TP VSS VSS rsil w=0.5u l=4450u b=0                $ 60k
 
 * standing current reference
 xmsn  SD IB VSS VSS sg13_lv_nmos w=1.5u l=2u            $ 2.5 uA
@@ -93,23 +102,25 @@ xmsd  SD SD VDD VDD sg13_lv_pmos w=2u l=2u m=2          $ 2.5 uA diode
 xrqm  REFP QB VSS rsil w=0.5u l=27365u b=0              $ 369k
 xrqb  QB REFN VSS rsil w=0.5u l=31990u b=0              $ 431k, 0.5 uA from REFP
 
-* quarter-scale replica of the pair, DC input
+* degenerated pair replica, DC input
+* The replica keeps a plain degenerated pair, since VTH only has to stay within
+* 10% of half the carrier-on ENV.
 xmrt1 RSP IB VSS VSS sg13_lv_nmos w=3u l=2u             $ tail 5 uA
 xmrt2 RSN IB VSS VSS sg13_lv_nmos w=3u l=2u             $ tail 5 uA
-xmr1  RDA REFP RSP VSS sg13_lv_nmos w=8u l=0.5u         $ a quarter of xm1
-xmr2  RDB QB RSN VSS sg13_lv_nmos w=8u l=0.5u           $ a quarter of xm2
-xrrs  RSP RSN VSS rsil w=0.5u l=9200u b=0               $ four times xrs
-xmrp  RDA RDA VDD VDD sg13_lv_pmos w=4u l=1u            $ a quarter of xmpa
-xmrq  RDB RDB VDD VDD sg13_lv_pmos w=4u l=1u            $ a quarter of xmpb
+xmr1  RDA REFP RSP VSS sg13_lv_nmos w=8u l=0.5u         $ 5 uA, gm/ID 21
+xmr2  RDB QB RSN VSS sg13_lv_nmos w=8u l=0.5u           $ matched to xmr1
+xrrs  RSP RSN VSS rsil w=0.5u l=9200u b=0               $ 124k
+xmrp  RDA RDA VDD VDD sg13_lv_pmos w=4u l=1u            $ 5 uA diode
+xmrq  RDB RDB VDD VDD sg13_lv_pmos w=4u l=1u            $ matched to xmrp
 xmrc  RQ RDA VDD VDD sg13_lv_pmos w=4u l=1u             $ A into RQ
 xmrf  RF RDB VDD VDD sg13_lv_pmos w=4u l=1u             $ B to its sink diode
-xmrg  RG RF VSS VSS sg13_lv_nmos w=4u l=1u              $ as xmga
-xmrh  RF VCL RG VSS sg13_lv_nmos w=8u l=0.5u            $ as xmha
+xmrg  RG RF VSS VSS sg13_lv_nmos w=4u l=1u              $ sink diode
+xmrh  RF VCL RG VSS sg13_lv_nmos w=8u l=0.5u            $ cascode from VCL
 xmrk  RK RF VSS VSS sg13_lv_nmos w=4u l=1u              $ B out of RQ
-xmrj  RQ VCL RK VSS sg13_lv_nmos w=8u l=0.5u            $ as xmja
+xmrj  RQ VCL RK VSS sg13_lv_nmos w=8u l=0.5u            $ cascode from VCL
 
 * replica output, half the envelope resistor
-xmrn  RQ RQ VSS VSS sg13_lv_nmos w=0.5u l=3u            $ about 2.9 uA, as xmna
+xmrn  RQ RQ VSS VSS sg13_lv_nmos w=0.5u l=3u            $ about 2.6 uA, as xmna
 xmro  RS RQ VSS VSS sg13_lv_nmos w=0.5u l=3u            $ 1:1
 xmrd  RS RS VDD VDD sg13_lv_pmos w=4u l=2u m=2          $ as xmpe, so that VTH comes up with ENV
 xmrv  VTH RS VDD VDD sg13_lv_pmos w=4u l=2u m=2         $ 1:1

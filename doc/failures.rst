@@ -295,17 +295,46 @@ Slow attack from 2 mV at typical
    sizing; the rest at typical was the +14 mV systematic error. Both the full unit and the trim
    centring went in.
 
-Loop hunting after the last changes (open)
+Loop hunting after the last changes
    The full slow gain-down unit, the detector's fast hot sizing and the trim centring went in
    together and were first run in the receiver by the CI run at commit 1e6a88b. There the loop
-   hunts: VC moves 28 to 32 mV over the last 2 us at slow (20 and 200 mV), about 2 mV at typical
-   20 mV and in 19 of the 20 mismatch samples, the attack from 2 mV over-cuts to -2.8 dB at typical
-   and -3.9 dB at fast cold, and at slow the loop has not reached target 11 us after that step.
-   With a third of a unit and the earlier sizing, every amplitude run had settled (typical +0.59 dB,
-   slow 0.0 dB, fast cold +0.2 dB, fast hot -3.25 dB). Which of the three changes starts the hunt
-   has not been run apart yet. The full unit is the first suspect, because the first cut met the
-   same over-cut with 14 mV/us of slow gain-down against the holds' 30 mV/us bleed ("Loop
-   over-cuts after a 1 dB step" above).
+   hunted: VC moved 28 to 32 mV over the last 2 us at slow (20 and 200 mV) and about 2 mV at
+   typical 20 mV. Run apart (``amplitude`` at slow and typical, 20 mV), the same detector settled
+   on the schematic at slow (0.57 mV over 2 us) and failed only on the extracted core, so the
+   drawn core, not one of the three changes, started the slow-corner failure. Its causes are the
+   next two notes. The 2 mV at typical is a start-up over-cut (the note after them).
+
+Peak hold past its clamp at the slow corner
+   From the supply ramp at maximum gain the peak hold ran to 1.06 V on the extracted core (REFP is
+   0.8 V). The clamp comparator's output only falls to its tail node, about 0.45 V below the hold,
+   where the pull-up sources less than the 28 uA surplus at slow. A two-inverter buffer with a
+   high threshold, as the valley clamp has, now drives the pull-up; the hold stops near 0.91 V in
+   the receiver at slow. The clamp budget stays open (next but two notes).
+
+DDA pair out of headroom with the peak hold high
+   With the peak hold at 0.93 V or more the DDA's NMOS pair has its source above its drain (the
+   PMOS branch diodes at 1 by 4 um took 0.6 V at slow, 85 C), its branch current collapses, and
+   the fast threshold never trips. VC then crawled at the slow rate and the loop had not reached
+   target after 20 us. Six times wider diodes and copies on the peak side (6 by 4 um, about
+   0.47 V at 2 uA) restore about 0.13 V of headroom, and the loop reaches target at slow.
+
+Start-up over-cut from the fast gain-down
+   With six fast units (about 97 mV/us) and the present VGA law, the gain fell about 9 dB/us near
+   the operating point, faster than the clamped holds release, and the output dropped to 160 mV
+   at typical (-1.9 dB) before the gain-up took over at 1 mV/us; VC still moved 2 mV over the last
+   2 us of the amplitude run. Four units (about 65 mV/us) and a third of a slow unit settle
+   typical at 20 mV (+0.18 dB). Three units left slow at 20 mV moving 1.27 mV, four units 0.68 mV,
+   because at slow the start-up takes about 14 us. The full slow unit over-cut in the same way
+   and is back to a third; the VGA law candidate would allow the faster rates.
+
+Clamp inside the track loop (attempt, not taken)
+   A clamp pair inside each track loop, switched on by the clamp comparator and sinking from d2 so
+   that the mirror cancels the charge current, held both holds within 60 mV at all four corners
+   in ``detector_holds`` (schematic, +42 to +58 mV), where the buffered pull-up saw-tooths
+   between +70 and +130 mV because the hold charges at about 35 mV/ns. It was built without the
+   DDA headroom repair above, and its receiver run at slow still failed (VC 0.07 V at 6 us), and
+   detector_offset_sigma rose from 4.22 to 6.64 mV (extracted, 20 samples) for a cause not found.
+   It was not taken; the clamp budget stays open.
 
 Trim code 1000 off the typical error
    With the taps' middle at code 1000 the loop settled 14 mV high at typical (amplitude bench,
@@ -315,8 +344,10 @@ Trim code 1000 off the typical error
    centres all four.
 
 Clamps outside the track loop (open)
-   The clamps are still width-ratio comparators beside the loop, and read +84 to +100 mV beyond
-   their references against 60 mV (``detector_holds``).
+   The clamps are still width-ratio comparators beside the loop. They read +84 to +100 mV beyond
+   their references against 60 mV (``detector_holds``) before the peak clamp's buffer, and +136
+   (peak) and +83 mV (valley) at typical with it, where the peak hold saw-tooths between +70 and
+   +130 mV. The attempt inside the track loop is recorded above.
 
 Holds pulled high by a runaway carrier in the holds bench
    A B-source ``pwl`` carries its last slope on past its last point, so the carrier-off amplitude
