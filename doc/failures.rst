@@ -59,8 +59,8 @@ Gain law bends (open)
    The low-gain path takes over about 7 dB above the 200 mV operating point, and the hand-over
    bends the law. The ``vga_law`` sweep (a least-squares line over +28 to -12 dB) reads the landed
    VGA 3.26, 4.85, 3.47 and 1.79 dB from a straight line at typical, slow, fast cold and fast hot,
-   with local slopes of 0.37 to 2.09 times their mean. Three attempts are recorded below; the third
-   meets the law.
+   with local slopes of 0.37 to 2.09 times their mean. Four attempts are recorded below; the third
+   and fourth meet the law in the block sweep, and neither has yet settled in the receiver.
 
 Law attempt 1, exponential tail and a degenerated low-gain path (first cut)
    Tail steering into fixed rsil loads, with a degenerated pair that takes over at low gain. The law
@@ -83,6 +83,20 @@ Law attempt 3, exponential pair and load currents in stage 1
    (VC 8.07 mV over the last 2 us), because -12 dB sits at VC = 0.83 V there and the detector's VC
    rates suit the landed law. The landed VGA stays, and the law stays open until the VC rates are
    set for the new slope.
+
+Law attempt 4, attempt 3 with less stage 1 capacitance (not taken)
+   Attempt 3 with the stage 1 degeneration doubled to 18k and diode loads of half the width, stage 2
+   and 3 pairs at L = 0.13 um, a 100 uA stage 3, wider VC followers and a VDD feed into the law's
+   centre diode that cancels the NMOS threshold spread. The ``vga_law`` deck (signoff at typical,
+   the same deck in plain ngspice at the other corners) reads 1.08, 1.15, 0.70, 0.78 and 1.30 dB off
+   straight at typical, slow, fast cold, fast hot and slow cold, slope ratios of at most 1.09 and
+   1.42, 75 to 107 dB/V, and 104 to 125 MHz at maximum gain; the noise bench reads 8.51 nV/rtHz at
+   slow. It draws up to 840 uA at minimum gain, reaches only -16.6 dB at slow, and compresses
+   200 mV by 0.33 to 0.92 dB. Its receiver amplitude runs at slow were made with the detector's
+   earlier rates (97 mV/us fast, 14 mV/us slow gain-down) and did not settle (0.99 mV at 2 mV,
+   37.5 mV at 200 mV over the last 2 us); it needs a saturated rate of 56 to 80 mV/us and a slow
+   gain-down under 12 mV/us. Its stability bench was not run, and it was not run with the present
+   rates. Not taken.
 
 VC input out of headroom at low supply
    A PMOS pair taking VC needs VC + VSG + Vdsat below VDD, so the control lines stopped near
@@ -189,10 +203,42 @@ VTH replica blind to the recharge loss
    now takes 0.46 of the REFP to REFN difference, set from the carrier-on level, and VTH holds 0.51
    to 0.52 of the carrier-on ENV at the four corners (``rectifier_levels``).
 
-TP gain follows the rsil corner (open)
-   The 2/gm share of the degeneration and the coupling divider do not scale with rsil, so TP's volts
-   per volt of amplitude read 1.568 at tt, 1.695 at ss and 1.452 at ff, all at 1.2 V and 27 C,
-   against the 1% the trim needs. A gm that follows 1/R is the next step.
+TP gain follows the rsil corner
+   The 2/gm share of the degeneration and the coupling divider did not scale with rsil. Read the
+   tester's way (TP with the carrier on less TP off, over the amplitude at the rectifier's pins),
+   the NMOS pair gave 1.418, 1.436 and 1.394 V/V at tt, ss and ff (1.2 V, 27 C); the earlier slope
+   against the source behind 5k read +8/-7%, because the rectifier's 27k bias resistors load that
+   source by about 15%. PMOS flipped followers, bulk on source in their own wells, now put the input
+   voltage across the 21.7k degeneration, so neither 2/gm nor the body effect enters, and TP is a
+   1:2 copy into 60k. ``rectifier_levels`` reads 1.2333, 1.2234 and 1.2365 V/V at tt, ss and ff
+   (within 1% of tt, 1.06% from least to greatest).
+
+Follower gain of 1/n
+   An NMOS follower with its bulk on VSS follows its gate only by about 1/n, which moves with
+   process. The PMOS followers with the bulk on the source follow within 2% at every corner.
+
+Resistor capacitance in the signal path
+   rsil carries about 0.1 fF/um2 at both ends, and a 54k bias resistor took 12% of the gate
+   signal. Moving its body onto the follower source made the shunt devices carry a quadrature
+   current. The 3 pF coupling with 27k to the bias tap and a short degeneration resistor stay.
+
+Drain-voltage error on open PMOS copies
+   The copies into the rectifying nodes sit 0.4 V further from VDD than their diodes, which put
+   0.18 uA (3.6%) into each node and lifted the idle ENV by 40%. The copies are drawn 3.7% narrower.
+
+Recharge loss at the crossover (open)
+   Each time a rectifying node crosses the 0.14 V band between clamp and diode, about 90 fF of
+   node capacitance takes charge, about 0.3 uA of mean current in each half. It acts as an offset,
+   so the TP gain reads 5% lower at 150 mV and 3% higher at 250 mV. Doubling the copy current
+   widened the process spread to -2.2/+1.6% and was not taken.
+
+TP mismatch 5.7% sigma (open)
+   The quarter-scale copies are 4 um2 NMOS at gm/ID 18, about 3% each, and their difference leaves
+   a random 0.2 uA in each rectifying node, above its 0.16 uA clamp current, so the carrier-off
+   reading takes its magnitude. ``rectifier_levels`` over 20 samples at typical reads 1.159 V/V
+   mean and 0.066 sigma against 0.5%. A transconductor with no DC subtraction ahead of the
+   rectifier, or a slow servo that nulls the mean current into the rectifying nodes, is the next
+   step.
 
 ENV pole at the slow corner (open)
    rsil spans 0.79 to 1.35 of typical over the corners and cmim 10% on top, so the ENV pole reads
