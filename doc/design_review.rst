@@ -134,7 +134,7 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
    * - C2
      - The amplitude was read while VC still moved (slow, 200 mV, 0.6134 to 0.6217 V between 13 and
        15 us).
-     - The bench runs 20 us, and the run fails as a measurement error when the straight-line fit of
+     - The bench runs 24 us, and the run fails as a measurement error when the straight-line fit of
        VC's per-cycle mean moves more than 0.5 mV over the last 2 us. The fit reads a drift and
        not the dither of the bang-bang charge pump.
      - ``amplitude`` at every corner and in the 20 samples of ``loop_error_sigma``; the measurement's
@@ -145,21 +145,24 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
        hold relaxed in a sawtooth while clamped.
      - Both pairs of each track loop carry equal 14 uA tails, and the pairs work near balance (INP
        against the hold, REF against INN). Wire loads of 3 fF are on x, d2 and the mirror node.
-       The standing current with a matched sink and the clamp inside the loop were not built, and
-       the held-level budget is not met (see the failure notes and the pending list).
+       The peak clamp drives its pull-up through a full-swing buffer, so the hold no longer runs
+       to VDD at slow. The standing current with a matched sink was not built, a clamp inside the
+       loop was tried and not taken, and the held-level and clamp budgets are not met (see the
+       failure notes and the pending list).
      - ``detector_holds`` at the four corners, ``detector`` (error_mv) at the four corners.
    * - C4
      - Pair devices of 0.4 um2 (6.2 mV each) and a 1.2 um2 mirror gave the 11.7 mV sigma.
      - Pair devices of 4 um2 (2u by 1u, two in parallel, 1.95 mV each), mirrors of 1 um2 units
        (1.1 mV against the 14 uA branch), DDA pairs of 8 um2, from the kit's mismatch figures.
      - ``detector`` over 20 samples at typical on the extracted layout: sigma 4.22 mV against 8 mV
-       (plan 5 mV) in the CI run at commit 1e6a88b, and ``loop_error_sigma`` in the receiver.
+       (plan 5 mV) in the CI run at commit 1e6a88b and 3.79 mV at commit b6f0d39, and
+       ``loop_error_sigma`` in the receiver (7.68 mV at commit b6f0d39).
    * - C5
      - The VGA steered tails into fixed rsil loads, and its law ran 36 to 180 dB/V.
-     - Not repaired yet. Three attempts are recorded in the failure notes. The third (exponential
-       pair and load currents in stage 1 with a matched degenerated path) meets the law at the four
-       corners, but was not taken because its slow 200 mV amplitude run had not settled at 20 us
-       with the present VC rates.
+     - Not repaired yet. Four attempts are recorded in the failure notes. The third (exponential
+       pair and load currents in stage 1 with a matched degenerated path) and the fourth (the third
+       with less stage 1 capacitance, 104 to 125 MHz) meet the law in the block sweep, but neither
+       has settled in the receiver at slow with the VC rates it was run with.
      - ``vga_law`` in the records configuration; the landed VGA reads 1.79 to 4.85 dB off a
        straight line (pending).
    * - C6
@@ -187,7 +190,9 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
        the idle ENV stood above VTH, one mismatch sample put VTH below the idle ENV, and TP's gain
        moved 21% from typical to fast.
      - Set standing currents through class AB clamps, a VTH replica driven from the REFP to REFN
-       string at 0.46 of the reference, AC coupling at the rectifier input. TP's gain still moves
-       with the rsil corner (open).
-     - ``rectifier_levels`` at the four corners, ``pattern`` at every corner, and the project's own
-       row decode_mismatch (``pattern_mismatch`` at 2 mV over 8 samples at typical).
+       string at 0.46 of the reference, AC coupling at the rectifier input. PMOS flipped followers
+       put the input across the degeneration resistor, so TP's gain holds within 1% over tt, ss
+       and ff at 1.2 V, 27 C; its 5.7% mismatch sigma is open.
+     - ``rectifier_levels`` at the four corners and over 20 samples, ``pattern`` at every corner,
+       and the project's own row decode_mismatch (``pattern_mismatch`` at 2 mV over 8 samples at
+       typical, which prints the smallest ENV against VTH margin beside the bit errors).

@@ -431,7 +431,9 @@ Attack bench ran only the flattest step
 Amplitude read during start-up
    At 15 us the slow corner at 200 mV still had VC rising by 8 mV in 2 us. The amplitude bench now
    runs 20 us and the run fails as a measurement error when the per-cycle mean of VC moves more than
-   0.5 mV over the last 2 us, so an unsettled loop can't pass as a figure.
+   0.5 mV over the last 2 us, so an unsettled loop can't pass as a figure. With the slower fast
+   gain-down the start-up at slow reaches target only near 16 us (200 mV) and was still recovering
+   its overshoot at 20 us (1.36 mV over the last 2 us), so the run is now 24 us.
 
 Integrating track loop read as positive feedback
    Read closed, from the detector's input to its hold, a track loop integrates on the hold
