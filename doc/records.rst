@@ -87,8 +87,69 @@ the gain in dB from +28 to -12 dB.
      - 38.6 to -27.6
      - 92
 
-The plan asks for 1.5 dB and a factor 1.5, so the law is open (the failure notes record three
+The plan asks for 1.5 dB and a factor 1.5, so the law is open (the failure notes record four
 attempts).
+
+Rectifier test point
+--------------------
+
+``signoff sim records/funask_records.toml rectifier_levels`` on the rectifier committed in b6f0d39
+(run from a working copy with the same circuit file before that commit). The TP gain is TP with
+the carrier on less TP with it off, over the amplitude at the rectifier's pins, at 200 mV (and at
+150 and 250 mV where given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - TP gain (V/V)
+     - ENV pole (MHz)
+     - VTH over carrier-on ENV
+     - Idle ENV over VTH
+   * - tt, 1.2 V, 27 C
+     - 1.2333 (1.168 at 150 mV, 1.272 at 250 mV)
+     -
+     -
+     -
+   * - ss, 1.2 V, 27 C
+     - 1.2234
+     -
+     -
+     -
+   * - ff, 1.2 V, 27 C
+     - 1.2365
+     -
+     -
+     -
+   * - typ_1p20V_27C
+     - 1.233
+     - 3.54
+     - 0.517
+     - 0.28
+   * - slow_1p08V_85C
+     - 1.109
+     - 2.49
+     - 0.508
+     - 0.29
+   * - fast_1p32V_0C
+     - 1.290
+     - 4.78
+     - 0.511
+     - 0.34
+   * - fast_1p32V_85C
+     - 1.168
+     - 3.71
+     - 0.473
+     - 0.53
+   * - typ_1p20V_27C, 20 samples
+     - mean 1.159, sigma 0.066 (5.7%)
+     -
+     - sigma 0.074
+     - mean 0.34, sigma 0.16
+
+The process spread meets the plan's 1% at 1.2 V, 27 C; the mismatch sigma and the ENV pole at slow
+are open. The pattern with this rectifier and the earlier detector decoded with 0 bit errors at 2
+and 200 mV at the four corners.
 
 Off-state leakage
 -----------------
