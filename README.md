@@ -38,7 +38,7 @@ The rectifier also takes REFP and REFN, which set its VTH replica.
 | comparator | `circuits/comparator.sp` | hysteresis comparator and DATA buffer |
 | funask_rx | `circuits/funask_rx.sp` | the top, with estimated wire loads |
 
-The detector core, 105 MOS and four MIM capacitors on 47,870 um2, has its track-loop pairs, DDA
+The detector core, 109 MOS and four MIM capacitors on 48,367 um2, has its track-loop pairs, DDA
 pairs and track mirrors in ABBA groups with dummies, the two hold capacitors side by side, a ptap
 ring on VSS around each NMOS row and ntap strips in each NWell. The picture is made by
 `python3 layout/agc_detector.py plot` from the built GDS:
@@ -47,62 +47,62 @@ ring on VSS around each NMOS row and ntap strips in each NWell. The picture is m
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit 1e6a88b (`signoff
-run` whole on both configurations; 3117 s wall time and 353.5 CPU minutes on 8 cores, part of it
-shared with a records run). The receiver's blocks are schematic except the AGC detector, which is
-its extracted layout in every receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow
-(ss, 1.08 V, 85 C), fast cold (ff, 1.32 V, 0 C) and fast hot (ff, 1.32 V, 85 C). A blank cell is a
-run whose figure could not be read, and its reason is in the pending list.
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit d508007 (`signoff
+run` whole on both configurations; 3347 s wall time and 412.4 CPU minutes on 8 cores). The receiver's
+blocks are schematic except the AGC detector, which is its extracted layout in every receiver bench.
+The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold (ff, 1.32 V, 0 C)
+and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not run; a dash is a run
+whose figure could not be read, and its reason is in the pending list.
 
 | Row | Figure | Limit | Typical | Slow | Fast cold | Fast hot | Status |
 |---|---|---|---|---|---|---|---|
 | decode_typical | pattern.bit_errors at 20 mV | 0 | 0 | | | | met |
 | decode | pattern.bit_errors at 2 / 200 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | decode_1mv (stretch) | pattern.bit_errors at 1 mV | 0 | 0 | 0 | 0 | 0 | met |
-| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 | | | | not judged |
-| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.14 / - / +0.14 | - / - / - | -0.17 / - / -0.17 | -1.77 / -1.74 / -1.74 | unmet |
-| attack_settle | attack.settle_us | at most 5 | 8.88 | - | 7.97 | - | unmet |
-| attack_undershoot | attack.low_db | at least -1.5 | -2.79 | -0.56 | -3.90 | -2.63 | unmet |
-| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.37 | 8.69 | 0.74 | -1.04 | unmet |
-| zero_run_low | attack.zero_run_low_db | at least -1.0 | -2.08 | -1.77 | -2.70 | -2.47 | unmet |
-| agc_loop_damping | attack.small_low_db | at least -0.25 | -1.48 | +10.3 | -1.49 | -2.37 | unmet |
-| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | - | | | | not measured |
-| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 4.22 | | | | met |
+| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 (margin 19.6 to 58.4 mV) | | | | met |
+| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.17 / +0.16 / +0.17 | +0.03 / +0.04 / -0.00 | -0.15 / -0.15 / -0.14 | -1.71 / -1.67 / -1.68 | unmet |
+| attack_settle | attack.settle_us | at most 5 | 7.13 | 7.93 | 3.53 | - | unmet |
+| attack_undershoot | attack.low_db | at least -1.5 | -0.30 | -0.39 | -1.14 | -1.89 | unmet |
+| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.82 | 0.13 | 1.15 | -0.93 | unmet |
+| zero_run_low | attack.zero_run_low_db | at least -1.0 | +0.12 | -0.26 | -0.70 | -1.46 | unmet |
+| agc_loop_damping | attack.small_low_db | at least -0.25 | -0.14 | -0.39 | -0.42 | -1.87 | unmet |
+| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 7.68 | | | | met |
+| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 3.79 | | | | met |
 | trim_residual | trim.residual_mv | at most 3 mV | | | | | not built |
-| noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.98 | 6.24 | 8.45 | met |
-| supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.06 | | | | met |
+| noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.98 | 6.24 | 8.44 | met |
+| supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
-| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 43.9 | 55.0 | 42.4 | 50.8 | unmet |
+| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 43.9 | 55.0 | 42.3 | 50.8 | unmet |
 | cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
 | model_agreement | model.agree_db | at most 0.5 | | | | | not built |
 
-The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, 109 devices and 10
-ports matched by LVS, 886 fF of extracted wiring, detector_offset_sigma met and the planted layout
-fault caught by LVS. The receiver configuration ended SIGNOFF FAIL in that run, because its pending
-list did not yet name the loop rows. The pending list now names every item that failed there, so
-the same run should end SIGNOFF OPEN, but that has not been run yet. The loop now hunts at slow
-and, more gently, at typical 20 mV, and the attack from 2 mV over-cuts. Three changes went in
-together before this run: the slow gain-down went from a third of a unit to a full unit, the
-detector was sized for the fast hot corner, and code 1000 of the trim DAC was centred on the
-typical error. No receiver run saw them before (doc/failures.rst).
+The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match,
+detector_offset_sigma met on the extracted layout and the planted layout fault caught by LVS. The
+receiver configuration ended SIGNOFF OPEN, with the items of the pending list open. The fast hot corner
+is where most loop rows fail: its holds read high (held level +35 mV in the valley hold), so the
+loop settles 1.7 dB low before any step. The attack from 2 mV settles in about 7 us at typical and
+slow because the gain-down rates were cut to stop the start-up over-cut of the present VGA law
+(doc/failures.rst). The noise figure includes the 200 ohm source, 1.8 nV/rtHz. The lowest detector
+margins are the closed valley track loop of the extracted core; the schematic fragments read at
+least 46.9 degrees.
 
-The noise figure includes the 200 ohm source, 1.8 nV/rtHz. The lowest detector margins are the
-closed valley track loop of the extracted core (43.9 degrees at typical, 42.4 at fast cold); the
-schematic fragments read at least 46.9 degrees.
+CI's CPU total, 412.4 minutes, would take about 206 minutes on a 2-core machine, beyond the 120
+that CI allows there. The largest parts are loop_error_sigma (20 amplitude runs of 24 us), the
+pattern runs (32 us at four corners and up to four input levels) and decode_mismatch (8 runs of
+24.5 us); no deck has yet been shortened against a finer run.
 
-VC, VPK and VVL at 6 us from the supply ramp, from the amplitude runs at 2 mV of the same CI run
-(the slow run did not settle, so its values were read from its start-up trace):
+VC, VPK and VVL at 6 us from the supply ramp, from the amplitude runs at 2 mV of the same CI run:
 
 | Corner | VC | VPK | VVL |
 |---|---|---|---|
-| typical | 0.203 V | 0.784 V | 0.399 V |
-| slow | 0.121 V | 0.866 V | 0.354 V |
-| fast cold | 0.168 V | 0.790 V | 0.391 V |
-| fast hot | 0.253 V | 0.775 V | 0.392 V |
+| typical | 0.189 V | 0.805 V | 0.379 V |
+| slow | 0.168 V | 0.821 V | 0.358 V |
+| fast cold | 0.168 V | 0.790 V | 0.390 V |
+| fast hot | 0.222 V | 0.802 V | 0.366 V |
 
 The plots below are from the first cut (commit 7f4aa0f) and are kept for the start-up picture; the
-attack bench has since changed to two 20 dB steps. The attack bench at typical (held values and
-output amplitude against time):
+attack bench has since changed to two 20 dB steps and the detector to the drawn core. The attack
+bench at typical (held values and output amplitude against time):
 
 ![attack](doc/attack_typical.png)
 
