@@ -44,18 +44,18 @@ def emit(name, value):
 def pattern(folder, bits=PATTERN):
     t, (data, envelope, supply, env, vth) = measure.read_wrdata(folder / "pattern.txt", 5)
     threshold = float(np.median(supply)) / 2
-    sent, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(bits), 0.5, 0.0)
-    if list(sent) != measure.parse_bits(bits):
+    carried, _ = measure.decide_bits(t, envelope, FIRST_BIT_S, BIT_S, len(bits), 0.5, 0.0)
+    if list(carried) != measure.parse_bits(bits):
         raise measure.MeasurementError("the bench's envelope does not carry the pattern " + bits)
     idle = measure.idle_bits(t, data, supply, 0.0, BIT_S, IDLE_BITS)
     decided, latency = measure.decide_bits(
         t, data, FIRST_BIT_S, BIT_S, len(bits), threshold, MAX_LATENCY_S)
-    sent = [0] * IDLE_BITS + list(sent)
+    sent = [0] * IDLE_BITS + list(carried)
     decided = idle + list(decided)
     print(f"sent    {''.join(map(str, sent))} (the first {IDLE_BITS} bits are the ramp and idle time)")
     print(f"decided {''.join(map(str, decided))} (latency {latency * 1e9:.0f} ns)")
     emit("bit_errors", measure.bit_errors(sent, decided))
-    margin = measure.decision_margin(t, env, vth, FIRST_BIT_S, BIT_S, sent[IDLE_BITS:], latency)
+    margin = measure.decision_margin(t, env, vth, FIRST_BIT_S, BIT_S, carried, latency)
     emit("margin_mv", margin * 1e3)
 
 
