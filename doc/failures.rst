@@ -428,6 +428,15 @@ Attack bench ran only the flattest step
    settles at 2 mV, steps to 20 mV at 9 us (zero run 20 to 24 us), makes the 1 dB step at 16 us,
    and steps to 224 mV at 26 us (zero run 34 to 38 us). Each figure is the worse of its two steps.
 
+Settling read past the 1 dB step
+   The first step's settling window ran to the zero run at 20 us and so took in the 1 dB step at
+   16 us. A loop sitting a little above target then reads just over 1 dB for a moment after that
+   step, and the 20 dB step was charged with it: the CI run at commit d508007 printed 7.13 us at
+   typical and 7.93 us at slow, where the 2 to 20 mV step itself had come within 1 dB after 3.47
+   and 6.12 us. Each step's window now ends at the next change of the input (the 1 dB step, or the
+   zero run for the step to 224 mV). The same folders then read 5.13, 6.13 and 3.53 us at typical,
+   slow and fast cold, set by the step to 224 mV at typical and by the first step at slow.
+
 Amplitude read during start-up
    At 15 us the slow corner at 200 mV still had VC rising by 8 mV in 2 us. The amplitude bench now
    runs 20 us and the run fails as a measurement error when the per-cycle mean of VC moves more than

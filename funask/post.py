@@ -19,8 +19,9 @@ FIRST_BIT_S = 15e-6
 BIT_S = 1e-6
 MAX_LATENCY_S = 0.45e-6
 
-# attack bench timing, as in benches/attack.sp: (step, zero run start, zero run end) a 20 dB step
-ATTACK_STEPS = ((9e-6, 20e-6, 24e-6), (26e-6, 34e-6, 38e-6))
+# attack bench timing, as in benches/attack.sp, for each 20 dB step:
+# (step, next change of the input, zero run start, zero run end)
+ATTACK_STEPS = ((9e-6, 16e-6, 20e-6, 24e-6), (26e-6, 34e-6, 34e-6, 38e-6))
 SMALL_STEP_S = 16e-6
 EDGE_SKIP_S = 0.1e-6
 
@@ -78,7 +79,7 @@ def amplitude(folder):
 
 def attack(folder):
     t, (vod,) = measure.read_wrdata(folder / "attack.txt", 1)
-    last_run_end = ATTACK_STEPS[-1][2]
+    last_run_end = ATTACK_STEPS[-1][3]
     times, cycles = measure.cycle_amplitude(
         t, vod, 1 / CARRIER_HZ, ATTACK_STEPS[0][0] - 1e-6, last_run_end + BIT_S)
     error = measure.to_db(cycles, TARGET_V)
@@ -86,15 +87,16 @@ def attack(folder):
                header="time_s error_db")
 
     settles, lows, run_lows, run_highs = [], [], [], []
-    for step, run_start, run_end in ATTACK_STEPS:
-        before_run = times < run_start
+    for step, next_change, run_start, run_end in ATTACK_STEPS:
+        # the 1 dB step can lift a loop sitting at target past 1 dB, so it ends the window
+        before_change = times < next_change
         try:
-            settle = measure.settle_time(times[before_run], error[before_run], step, 1.0)
+            settle = measure.settle_time(times[before_change], error[before_change], step, 1.0)
             settled = f"settled in {settle * 1e6:.3g} us"
         except measure.MeasurementError:
             # no settling figure is printed then, so its row reads as not measured
             settle = None
-            settled = "not within 1 dB when the zero run starts"
+            settled = "not within 1 dB when the input next changes"
         settles.append(settle)
         lows.append(measure.window_extremes(times, error, step, run_start)[0])
         run_low, run_high = measure.window_extremes(
@@ -103,7 +105,7 @@ def attack(folder):
         run_highs.append(run_high)
         print(f"step at {step * 1e6:g} us: {settled}, "
               f"lowest {lows[-1]:.3g} dB, after the zero run {run_low:.3g} to {run_high:.3g} dB")
-    small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, ATTACK_STEPS[0][1])
+    small_low, _ = measure.window_extremes(times, error, SMALL_STEP_S, ATTACK_STEPS[0][2])
 
     emit("small_low_db", small_low)
     if None not in settles:

@@ -88,7 +88,7 @@ def attack_folder(tmp_path, cases):
     error = np.zeros_like(times)
     small = (times >= post.SMALL_STEP_S) & (times < post.SMALL_STEP_S + 1e-6)
     error[small] = -0.2
-    for (step, run_start, run_end), (over, settle, dip, after) in zip(post.ATTACK_STEPS, cases):
+    for (step, _, run_start, run_end), (over, settle, dip, after) in zip(post.ATTACK_STEPS, cases):
         error[(times >= step) & (times < step + settle * 1e-6 - 1e-6)] = over
         error[(times >= step + settle * 1e-6 - 1e-6) & (times < step + settle * 1e-6)] = dip
         error[(times >= run_start) & (times < run_end)] = -60
@@ -118,6 +118,18 @@ def test_attack_unsettled_step_gives_no_settling_figure(tmp_path, capsys, order)
     assert "settle_us" not in out
     assert "not within 1 dB" in out
     assert "low_db = -1.1" in out
+
+
+def test_attack_settling_ends_at_the_small_step(tmp_path, capsys):
+    folder = attack_folder(tmp_path, [(6.0, 4.0, -0.3, 0.0), (3.0, 2.0, -0.3, 0.0)])
+    t, (vod,) = measure.read_wrdata(folder / "attack.txt", 1)
+    lifted = (t >= post.SMALL_STEP_S) & (t < post.SMALL_STEP_S + 0.3e-6)
+    vod[lifted] *= 10 ** (1.2 / 20) / 10 ** (-0.2 / 20)
+    write_columns(folder / "attack.txt", t, vod)
+    post.attack(folder)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["settle_us"]) == pytest.approx(3.0, abs=0.06)
+    assert float(figures["small_low_db"]) == pytest.approx(-0.2, abs=0.02)
 
 
 def test_stability_maps_loops_to_figures(tmp_path, capsys):
