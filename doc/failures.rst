@@ -451,12 +451,20 @@ Integrating track loop read as positive feedback
    follower response at low frequency (gain near one, phase near zero) as its proof of negative
    feedback instead.
 
-Looser tolerance for CI time (not taken)
-   Each receiver run spends about 11 s of CPU per simulated microsecond at reltol 1e-4. reltol 1e-3
-   cut the attack run from 264 to 209 s and the amplitude run from 221 to 139 s at typical, but it
-   moved attack.low_db from -0.874 to -0.753 dB, a fifth of that row's 0.63 dB margin, so the
-   tolerance stays. A 2 ns largest step in place of 1 ns saved only 5% on the amplitude run
-   (0.14 mV of error_mv), because the step is set by the truncation error, not by the limit.
+Tolerance set against a finer run
+   Each receiver run spends about 12 s of CPU per simulated microsecond at reltol 1e-4. An earlier
+   trial of reltol 1e-3 on the second-cut circuits moved attack.low_db by 0.12 dB, and the
+   tolerance was kept then without a finer reference. Against reltol 3e-5 on the design at commit
+   0596c53 (typical, ``signoff sim``), reltol 1e-3 reads attack figures within 0.04 dB (low_db
+   -0.260 against -0.226, zero_run_high_db 0.813 against 0.816, settle_us 5.18 against 5.08) and
+   error_mv at 20 mV 0.12 mV low (3.616 against 3.736), and the pattern at fast hot, 2 mV decodes
+   with the same margin (39.758 mV, as at 1e-4). reltol 1e-4 reads low_db -0.297. reltol 3e-4
+   read low_db -0.532 and zero_run_low_db -0.013, because the level where the fast gain-down
+   stops after the first step moves by 0.3 dB with any small change of the run, so that figure
+   carries about 0.3 dB of spread whatever the tolerance. The receiver configuration now runs at
+   reltol 1e-3, which cuts the CPU time of a run by 24 to 30% (amplitude 210 against 301 s,
+   pattern 558 against 735 s). A 2 ns largest step in place of 1 ns saved only 5%, because the
+   step is set by the truncation error, not by the limit.
 
 No scalar index in ngspice
    ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The
