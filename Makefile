@@ -3,7 +3,7 @@ CONFIG := signoff/funask.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all check pattern test signoff tables crossings clean layout
+.PHONY: all check pattern test signoff tables noise crossings clean layout
 
 all: test
 
@@ -24,6 +24,10 @@ signoff:
 
 tables:
 	$(PYTHON) -m funask.gmid
+
+# seeded input noise of the pattern benches
+noise:
+	$(PYTHON) -m funask.noise_tones
 
 # drawn detector core: kit PCells with the klayout module, then placing and wiring with gdstk
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -1,8 +1,12 @@
 * mixer output driven by v(envelope), 0.65 V common mode, 100 ohm and 1 pF a pin
-* Input noise is 10 nV/rtHz differential, a seeded 2 ns sample-and-hold of 158 uV rms on one pin.
 bsigp sigp 0 v=0.65 + 0.5*{vin}*v(envelope)*sin(2*pi*20e6*time)
 bsign sign 0 v=0.65 - 0.5*{vin}*v(envelope)*sin(2*pi*20e6*time)
-vnoise sigpn sigp dc 0 trrandom(2 2n 0 158u 0)
+
+* input noise, 10 nV/rtHz differential on one pin
+* A sum of seeded tones sets no breakpoints, where a sampled source would cut the time step at
+* every sample.
+.include $ROOT/benches/input_noise.sp
+
 rsp sigpn inp 100
 rsn sign inn 100
 cpp inp 0 1p

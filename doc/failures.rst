@@ -466,6 +466,15 @@ Tolerance set against a finer run
    pattern 558 against 735 s). A 2 ns largest step in place of 1 ns saved only 5%, because the
    step is set by the truncation error, not by the limit.
 
+Sampled input noise set the pattern run's time step
+   The pattern benches drew their 10 nV/rtHz from a 2 ns sample-and-hold source, whose steps are
+   breakpoints, so a 32 us run took 80 662 time points against 24 883 for a 24 us amplitude run.
+   The noise is now 500 seeded tones, one at a random frequency in each 0.5 MHz bin up to 250 MHz,
+   of the same density and rms (158 uV), written by ``funask/noise_tones.py``. At typical and 1 mV
+   (reltol 1e-3, commit 756f3f5 with the new source) the pattern decodes with 0 errors in 259 s of
+   CPU against 572 s, and its smallest margin is 44.9 mV against 54.3 mV with the sampled source,
+   so the tones are the harder case, not the easier one.
+
 No scalar index in ngspice
    ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The
    noise bench reads the scalar directly.
