@@ -240,6 +240,32 @@ TP mismatch 5.7% sigma (open)
    rectifier, or a slow servo that nulls the mean current into the rectifying nodes, is the next
    step.
 
+TP mismatch attempts
+   Runs of a 10 us deck at tt with mismatch on one group of devices at a time (carrier off read at
+   4 to 5 us, on at 9 to 10 us) put 2.6% sigma on the quarter copies and PMOS mirrors, 1.6% on the
+   diode taps, 0.32% on the input stage, 0.18% on the TP mirror and 0.14% on the clamps. The
+   groups do not add, because their net current passes the nonlinear clamp first. With the idle
+   current raised four times, the copies alone still give 2.7%, which is the floor of any TP path
+   built on these copies. The attempts, none taken:
+
+   1. TP from the clamps on the shared nodes (drain current of the clamps to the TP node, no tap
+      per node): 5.65% sigma, and the process spread grew to 1.204, 1.183 and 1.122 V/V at tt, ss
+      and ff, because the mean node current differs between carrier on and off.
+   2. The sinks centred on the copies (3.76 um, about 0.09 uA of systematic offset removed):
+      6.06% sigma, and ENV with the carrier on fell 4.5%.
+   3. Longer copies and shunt (L = 2 and 3 um): the gate capacitance on the follower source cut
+      the ff TP gain by 5% and 13%. A 0.5% copy needs about 25 times the area, which that node
+      can't drive at 20 MHz.
+   4. TP on its own rectifying nodes, fed through 3 pF from fresh quarter copies whose DC a slow
+      servo takes up, so no mean current reaches them: 1.91% sigma over 20 samples at typical
+      and no shift of the mean (1.263 V/V), but 1.2659, 1.2289 and 1.2560 V/V at tt, ss and ff
+      (ss 2.9% low against 1%), 13.6 uA more, a swing at the coupled nodes that runs out of
+      headroom at ss and ff, and TP still creeping about 3 mV in 2 us at ss while the servo
+      settles. Its pattern at typical decoded 0 errors at 2 and 200 mV.
+
+   A split of the signal with no MOS copy, or copies with resistor degeneration and more headroom,
+   is what the 0.5% needs. Runs: ``rectifier_levels`` at commit 0596c53, 20 samples at typical.
+
 ENV pole at the slow corner (open)
    rsil spans 0.79 to 1.35 of typical over the corners and cmim 10% on top, so the ENV pole reads
    2.49 MHz at slow against 3 to 5 MHz (``rectifier_levels``).
