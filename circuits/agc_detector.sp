@@ -160,9 +160,11 @@ xmturnd turn turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 * turning pole above the 12 MHz crossover that the loop has at the bleed current.
 xmch HOLD turn VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 * discharge device, L=0.3 for low off leakage at ff, 85 C
-xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u m=3
-* about 180 nA. It empties the turning node between recharges, because the
+xmturnsink turn IB VSS VSS sg13_lv_nmos w=0.25u l=2u m=2
+* about 120 nA. It empties the turning node between recharges, because the
 * leakage of xmturn otherwise reaches the hold and cancels the bleed (ff, 85 C).
+* Its share in the surplus diode sets the loop gain, and at 180 nA the closed
+* valley loop had 42 to 44 degrees of margin on the drawn core.
 
 * hold capacitor
 xchold VDD HOLD cap_cmim w=23u l=23u

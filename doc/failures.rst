@@ -98,6 +98,22 @@ Law attempt 4, attempt 3 with less stage 1 capacitance (not taken)
    gain-down under 12 mV/us. Its stability bench was not run, and it was not run with the present
    rates. Not taken.
 
+Law attempt 5, attempt 4 with a steeper control divider (not taken)
+   The VC divider went from 60k and 44k to 47k and 57k, so VC moves ctla against ctlb by 0.55 V/V
+   against 0.43, and the rising core carries 16 uA against 13, which straightens the low-gain
+   end. ``vga_law`` reads 0.78, 0.75, 0.70, 0.71 and 1.41 dB off straight at typical, slow, fast
+   cold, fast hot and slow cold, slope ratios of at most 1.09 and 1.43, 98 to 138 dB/V and 104 to
+   124 MHz at maximum gain, and the noise bench 6.10, 8.20, 5.18 and 6.84 nV/rtHz. The law is met
+   at every corner. In the receiver at commit 0596c53 the attack at typical met every row (2.73 us,
+   -0.63 dB, damping -0.09 dB, zero runs 0.60 and 0.00 dB) and the pattern decoded at typical,
+   slow and fast hot (1.107 mA at 20 mV). At slow the step to 200 mV took 5.78 us, because the
+   fast gain-down hands over at +1.5 to +2.0 dB there against +0.6 dB at typical, and the
+   amplitude runs at 2 and 200 mV did not pass the settling check (0.57 and 1.34 mV). Run with the
+   detector changes below it lost three loop_error_sigma samples to the settling check (next
+   notes), so it was not taken. The slope falls from about 137 dB/V cold to 98 dB/V at 85 C,
+   since the exponent goes as 1/(n UT). A control divider whose gain rises with temperature is the
+   next step.
+
 VC input out of headroom at low supply
    A PMOS pair taking VC needs VC + VSG + Vdsat below VDD, so the control lines stopped near
    VC = 0.7 V at 1.08 V and 85 C. An NMOS follower from VC into rsil replaced it.
@@ -430,6 +446,40 @@ Fast hot corner (open)
    At fast, 1.32 V, 85 C the holds read 15 to 27 mV high and the receiver output stays near 83 mV
    at 200 mV input, so the pattern fails there. Leakage of the nA-level bias units and switches
    against the 25 nA bleed and the 12 nA gain-up source is the likely cause (``leak``).
+
+Valley loop margin set by the turning sink
+   The turning sink fixes the surplus diode's standing current, and that current sets the gain
+   of the closed valley loop. At 180 nA the loop crossed near 4.3 MHz, close to the x node and
+   turning poles, and read 43.9 deg at typical on the drawn core; 360 nA gave 33.6 deg. Two units
+   (about 120 nA) lift the row's lowest margin to 50.4, 62.8, 47.0 and 50.8 deg at typical, slow,
+   fast cold and fast hot (``stability`` on the extracted core at commit 5740a23 with this
+   change), and loop_error_sigma reads 7.87 mV with all 20 samples settled. The planted hold-cap
+   fault read -59.2 deg at typical in a run of the same change with the sink of the next note.
+
+Held level at fast hot by a leakage-driven sink (not taken)
+   At ff, 85 C the surplus diode conducts about 0.25 V below VDD instead of 0.33 to 0.36 V, so x
+   wakes up sooner each cycle, the recharge deficit shrinks and the holds read 18 mV (peak) and
+   40 mV (valley) high. A longer valley mirror (-4 mV) and 40 nA more bleed (-8 and -6 mV) did
+   little. A sink on d2 fed from sixteen off NMOS units (about 1.9 and 2.6 uA at ff, 85 C, and 30
+   to 70 nA elsewhere) brought fast hot to -25.7 and -11.7 mV against -21.6 and -14.4 mV at
+   typical (``detector_holds``, extracted), and in the receiver amplitude read -0.42 dB and every
+   attack row but damping (-0.65 dB) met at fast hot. With it the drawn core read
+   detector_offset_sigma 5.44 mV, and three of the 20 loop_error_sigma samples failed the settling
+   check (next note). It compensates the diode's threshold with leakage, which tracks it only
+   roughly (at ff, 55 C the held sum reads 11 mV off the 85 C one), so it was not taken.
+
+Dither read as an unsettled loop
+   The gain-up source and the slow gain-down switch on and off around balance, so VC saw-tooths
+   by about 1 mV with a period of 1.5 to 2 us. The settling check fits a line to the per-cycle
+   mean of VC over the last 2 us, and when the period nears 2 us the fit reads up to 1.4 mV on a
+   loop that has arrived. On the landed design the dither is about 1.0 mV at a 1.5 us period and
+   all 20 samples passed. With the detector changes above alone (reltol 1e-4), samples 10, 11 and
+   15 failed at 0.57 to 0.89 mV, and with law attempt 5 as well (the whole receiver configuration,
+   reltol 1e-3) samples 6, 19 and 20 failed at 0.57 to 1.65 mV. Halving the gain-up
+   (L = 4 um, about 0.65 mV/us, which law attempt 5 also needs for its 0.15 dB/us budget) made
+   it worse: 8 of 21 runs failed, because the loop then reaches target later. A DDA with a
+   proportional region around balance, in place of the decision inverter, removes the dither,
+   and is the next step for the loop rows.
 
 Receiver and benches
 --------------------

@@ -74,7 +74,7 @@ DEVICES = {
     "vl_mturn": ("p", "vl_turn", "vl_x", "VDD", 0.5, 0.3, 8),
     "vl_mturnd": ("n", "vl_turn", "vl_turn", "VSS", 0.5, 0.3, 1),
     "vl_mch": ("n", "vvl", "vl_turn", "VSS", 0.5, 0.3, 1),
-    "vl_mturnsink": ("n", "vl_turn", "ibvalley", "VSS", 0.25, 2, 3),
+    "vl_mturnsink": ("n", "vl_turn", "ibvalley", "VSS", 0.25, 2, 2),
     "vl_mbleed": ("p", "vvl", "vl_slowbias", "VDD", 0.5, 2, 1),
     "vl_mfast": ("p", "vvl", "fastb", "vl_fastsrc", 0.5, 0.13, 1),
     "vl_mfastsrc": ("p", "vl_fastsrc", "vl_slowbias", "VDD", 0.5, 2, 8),
