@@ -128,7 +128,8 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
      - The bench settles at 2 mV, steps to 20 mV at 9 us with a zero run from 20 to 24 us, makes the
        1 dB step at 16 us, then steps to 224 mV at 26 us with a zero run from 34 to 38 us. Each
        figure is the worse of its two cases, and the measurement's tests feed unequal cases in
-       both orders.
+       both orders. Each step's settling window ends at the next change of the input, so the
+       1 dB step is not charged to the first 20 dB step.
      - ``attack`` at every corner. On the first-cut circuits it read settle_us 3.33, 4.88 and
        8.68 us at typical, slow and fast cold, and no settling at fast hot.
    * - C2
@@ -159,10 +160,12 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
        ``loop_error_sigma`` in the receiver (7.68 mV at commit b6f0d39).
    * - C5
      - The VGA steered tails into fixed rsil loads, and its law ran 36 to 180 dB/V.
-     - Not repaired yet. Four attempts are recorded in the failure notes. The third (exponential
-       pair and load currents in stage 1 with a matched degenerated path) and the fourth (the third
-       with less stage 1 capacitance, 104 to 125 MHz) meet the law in the block sweep, but neither
-       has settled in the receiver at slow with the VC rates it was run with.
+     - Not repaired yet. Five attempts are recorded in the failure notes. The third (exponential
+       pair and load currents in stage 1 with a matched degenerated path), the fourth (the third
+       with less stage 1 capacitance, 104 to 125 MHz) and the fifth (the fourth with a steeper
+       control divider, 0.70 to 0.78 dB off straight at the four corners) meet the law in the block
+       sweep. The fifth met every attack row at typical, but its amplitude runs at slow did not
+       pass the settling check, and with it three loop_error_sigma samples failed that check.
      - ``vga_law`` in the records configuration; the landed VGA reads 1.79 to 4.85 dB off a
        straight line (pending).
    * - C6
@@ -178,8 +181,11 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
      - The stability bench also reads each track loop closed, from the detector's input to the
        labelled holds vpk and vvl, with the hold loaded by the detector's own bleed, and turns the
        response into a margin (measurement code with tests). The attack-current case still breaks
-       the loop inside the schematic's track subcircuits, so it stays on the schematic.
-     - ``stability`` (detector_pm_deg, the lowest of the broken and closed readings).
+       the loop inside the schematic's track subcircuits, so it stays on the schematic. The closed
+       valley loop first read 43.9 deg on the drawn core; its turning sink at two units brought it
+       above 45 deg at the four corners.
+     - ``stability`` (detector_pm_deg, the lowest of the broken and closed readings), in the CI run
+       named in the README.
    * - C8
      - Start-up of the self-biased parts was shown only at typical.
      - The amplitude bench prints VC, VPK and VVL at 6 us from the ramp, and the README gives them at
