@@ -468,6 +468,15 @@ Held level at fast hot by a leakage-driven sink (not taken)
    check (next note). It compensates the diode's threshold with leakage, which tracks it only
    roughly (at ff, 55 C the held sum reads 11 mV off the 85 C one), so it was not taken.
 
+Amplitude at the slow and cold crossing (open)
+   At ss, 1.08 V, 0 C the loop settles 47 mV (+1.84 dB) above target at 20 mV, and at ff, 1.08 V,
+   85 C 30 mV (-1.41 dB) below it (``make crossings`` on the circuits of commit 6460707). The
+   holds' recharge deficit grows as the surplus diode wakes up later each cycle, which happens
+   at slow process and low temperature, and shrinks at fast and hot, so the held level spreads
+   by about 75 mV over these crossings. This is the held-level budget (within 1.2 mV at every
+   corner) that the pending list holds open. The standing current with a matched sink, which
+   keeps x just below conduction, is the fix the plan names, and it was not built.
+
 Dither read as an unsettled loop
    The gain-up source and the slow gain-down switch on and off around balance, so VC saw-tooths
    by about 1 mV with a period of 1.5 to 2 us. The settling check fits a line to the per-cycle

@@ -10,9 +10,12 @@ Crossings
 
 ``make crossings`` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at six crossings:
 slow and cold (ss, 1.08 V, 0 C), fast and hot at the lowest supply (ff, 1.08 V, 85 C), sf and fs at
-1.2 V and 27 C, and slow and fast process with the opposite resistor and capacitor corners. It was
-started once at commit 1e6a88b, with three runs side by side next to a CI run, and stopped after
-the first three pattern runs because the CI run needed the machine. What finished:
+1.2 V and 27 C, and slow and fast process with the opposite resistor and capacitor corners. The
+figures below come from one pass over the circuits of commit 6460707 (reltol 1e-3, the tone noise
+source), run from a tree at commit 5740a23 that held the turning-sink change before it was
+committed. The first four pattern runs came from ``make crossings JOBS=4``, which was stopped to
+free the machine, and the rest from the same two ``signoff sim`` commands with the remaining
+corners. The margin is the smallest ENV-against-VTH decision margin of the pattern.
 
 .. list-table::
    :header-rows: 1
@@ -22,23 +25,34 @@ the first three pattern runs because the CI run needed the machine. What finishe
      - Pattern at 200 mV
      - Amplitude at 20 mV
    * - slow_1p08V_0C
-     - 0 bit errors
-     - 0 bit errors
-     - not run
+     - 0 bit errors, 67.3 mV
+     - 0 bit errors, 71.8 mV
+     - +1.84 dB (fails 1.5 dB)
    * - fast_1p08V_85C
-     - 0 bit errors
-     - not finished
-     - not run
-   * - sf_1p20V_27C, fs_1p20V_27C
-     - not finished
-     - not finished
-     - not run
-   * - slow_passive_fast_1p08V_85C, fast_passive_slow_1p32V_0C
-     - not run
-     - not run
-     - not run
+     - 0 bit errors, 40.2 mV
+     - 0 bit errors, 42.0 mV
+     - -1.41 dB
+   * - sf_1p20V_27C
+     - 0 bit errors, 61.6 mV
+     - 0 bit errors, 65.3 mV
+     - +0.51 dB
+   * - fs_1p20V_27C
+     - 0 bit errors, 57.5 mV
+     - 0 bit errors, 60.4 mV
+     - -0.07 dB
+   * - slow_passive_fast_1p08V_85C
+     - 0 bit errors, 54.5 mV
+     - 0 bit errors, 57.2 mV
+     - +0.33 dB
+   * - fast_passive_slow_1p32V_0C
+     - 0 bit errors, 53.5 mV
+     - 0 bit errors, 56.3 mV
+     - -0.50 dB
 
-The rest of the crossings are still to run, and they stand in the pending list.
+Every pattern decodes. The amplitude at slow and cold sits 47 mV above target, the one crossing
+outside the 1.5 dB of the specification, and fast at 1.08 V and 85 C comes within 0.1 dB of it
+(-30 mV). Both follow the held level's spread with temperature (failure notes, "Amplitude at the
+slow and cold crossing"), and the slow and cold case stands in the pending list.
 
 VGA gain law
 ------------
