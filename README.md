@@ -47,8 +47,8 @@ ring on VSS around each NMOS row and ntap strips in each NWell. The picture is m
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit d508007 (`signoff
-run` whole on both configurations; 3347 s wall time and 412.4 CPU minutes on 8 cores). The receiver's
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit 6460707 (`signoff
+run` whole on both configurations; 2139 s wall time and 271.5 CPU minutes on 8 cores). The receiver's
 blocks are schematic except the AGC detector, which is its extracted layout in every receiver bench.
 The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold (ff, 1.32 V, 0 C)
 and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not run; a dash is a run
@@ -59,46 +59,44 @@ whose figure could not be read, and its reason is in the pending list.
 | decode_typical | pattern.bit_errors at 20 mV | 0 | 0 | | | | met |
 | decode | pattern.bit_errors at 2 / 200 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | decode_1mv (stretch) | pattern.bit_errors at 1 mV | 0 | 0 | 0 | 0 | 0 | met |
-| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 (margin 19.6 to 58.4 mV) | | | | met |
-| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.17 / +0.16 / +0.17 | +0.03 / +0.04 / -0.00 | -0.15 / -0.15 / -0.14 | -1.71 / -1.67 / -1.68 | unmet |
-| attack_settle | attack.settle_us | at most 5 | 7.13 | 7.93 | 3.53 | - | unmet |
-| attack_undershoot | attack.low_db | at least -1.5 | -0.30 | -0.39 | -1.14 | -1.89 | unmet |
-| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.82 | 0.13 | 1.15 | -0.93 | unmet |
-| zero_run_low | attack.zero_run_low_db | at least -1.0 | +0.12 | -0.26 | -0.70 | -1.46 | unmet |
-| agc_loop_damping | attack.small_low_db | at least -0.25 | -0.14 | -0.39 | -0.42 | -1.87 | unmet |
-| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 7.68 | | | | met |
-| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 3.79 | | | | met |
+| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 (margin 19.7 to 57.9 mV) | | | | met |
+| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.14 / +0.12 / +0.14 | -0.04 / -0.07 / -0.07 | -0.16 / -0.16 / -0.16 | -1.79 / -1.75 / -1.77 | unmet |
+| attack_settle | attack.settle_us | at most 5 | 5.03 | 6.63 | 2.53 | - | unmet |
+| attack_undershoot | attack.low_db | at least -1.5 | -0.23 | -0.42 | -0.89 | -1.97 | unmet |
+| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.78 | 0.07 | 1.13 | -1.02 | unmet |
+| zero_run_low | attack.zero_run_low_db | at least -1.0 | +0.08 | -0.21 | -0.74 | -1.51 | unmet |
+| agc_loop_damping | attack.small_low_db | at least -0.25 | -0.17 | -0.42 | -0.43 | -1.97 | unmet |
+| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 7.87 | | | | met |
+| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 3.75 | | | | met |
 | trim_residual | trim.residual_mv | at most 3 mV | | | | | not built |
 | noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.98 | 6.24 | 8.44 | met |
 | supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
-| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 43.9 | 55.0 | 42.3 | 50.8 | unmet |
+| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 50.4 | 62.8 | 47.0 | 50.8 | met |
 | cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
 | model_agreement | model.agree_db | at most 0.5 | | | | | not built |
 
 The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match,
 detector_offset_sigma met on the extracted layout and the planted layout fault caught by LVS. The
-receiver configuration ended SIGNOFF OPEN, with the items of the pending list open. The fast hot corner
-is where most loop rows fail: its holds read high (held level +35 mV in the valley hold), so the
-loop settles 1.7 dB low before any step. The attack from 2 mV settles in about 7 us at typical and
-slow because the gain-down rates were cut to stop the start-up over-cut of the present VGA law
-(doc/failures.rst). The noise figure includes the 200 ohm source, 1.8 nV/rtHz. The lowest detector
-margins are the closed valley track loop of the extracted core; the schematic fragments read at
-least 46.9 degrees.
+receiver configuration ended SIGNOFF OPEN, with the items of the pending list open, and its planted
+hold-cap fault is caught by detector_loop_margin. The fast hot corner is where most loop rows fail:
+its holds read high, so the loop settles 1.8 dB low before any step. The attack at slow settles
+late because the fast gain-down hands over well above 1 dB there (doc/failures.rst). The noise
+figure includes the 200 ohm source, 1.8 nV/rtHz.
 
-CI's CPU total, 412.4 minutes, would take about 206 minutes on a 2-core machine, beyond the 120
-that CI allows there. The largest parts are loop_error_sigma (20 amplitude runs of 24 us), the
-pattern runs (32 us at four corners and up to four input levels) and decode_mismatch (8 runs of
-24.5 us); no deck has yet been shortened against a finer run.
+CI's CPU total, 271.5 minutes, would take about 136 minutes on a 2-core machine, beyond the 120
+that CI allows there (pending). The receiver configuration runs at reltol 1e-3 and its pattern
+noise is a sum of seeded tones, both checked against finer runs in the failure notes. The 32
+amplitude runs of 24 us are now about half of the total.
 
 VC, VPK and VVL at 6 us from the supply ramp, from the amplitude runs at 2 mV of the same CI run:
 
 | Corner | VC | VPK | VVL |
 |---|---|---|---|
-| typical | 0.189 V | 0.805 V | 0.379 V |
-| slow | 0.168 V | 0.821 V | 0.358 V |
+| typical | 0.189 V | 0.806 V | 0.377 V |
+| slow | 0.168 V | 0.822 V | 0.355 V |
 | fast cold | 0.168 V | 0.790 V | 0.390 V |
-| fast hot | 0.222 V | 0.802 V | 0.366 V |
+| fast hot | 0.223 V | 0.802 V | 0.367 V |
 
 The plots below are from the first cut (commit 7f4aa0f) and are kept for the start-up picture; the
 attack bench has since changed to two 20 dB steps and the detector to the drawn core. The attack
