@@ -13,9 +13,9 @@ OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "input_noise.sp"
 TERMS_PER_LINE = 3
 
 
-def tones(seed=SEED):
+def tones():
     """Frequencies, phases and the common amplitude of a flat one-sided density DENSITY_V."""
-    rng = np.random.default_rng(seed)
+    rng = np.random.default_rng(SEED)
     # a random offset inside each bin keeps the sum from repeating every 1 / SPACING_HZ
     frequency = (np.arange(TONES) + rng.random(TONES)) * SPACING_HZ
     phase = rng.random(TONES) * 2 * np.pi
