@@ -1,4 +1,3 @@
-PYTHON ?= python3
 CONFIG := signoff/funask.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
@@ -7,32 +6,44 @@ TYPICAL := typ_1p20V_27C
 
 all: test
 
+# Python with what the project imports, outside the tree so that the copies that planted-fault
+# runs make stay small; signoff's post scripts find it on PATH
+VENV ?= $(or $(TMPDIR),/tmp)/funask-venv
+PACKAGES := numpy scipy pytest gdstk matplotlib
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PACKAGES)
+	echo $(PACKAGES) > $@
+
 # main job: decode the pattern at 20 mV, typical corner
-pattern:
+pattern: layout
 	signoff sim $(CONFIG) pattern --corner $(TYPICAL) --at vin=0.02 --samples 0
 	cat build/signoff/funask.sim.pattern/spec/pattern/$(TYPICAL)_vin_0.02/post.log
 
 # the test command that CI runs
 check: test layout signoff
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole even when another fails
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-tables:
+tables: $(VENV)/installed
 	$(PYTHON) -m funask.gmid
 
 # seeded input noise of the pattern benches
-noise:
+noise: $(VENV)/installed
 	$(PYTHON) -m funask.noise_tones
 
 # drawn detector core: kit PCells with the klayout module, then placing and wiring with gdstk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout:
+layout: $(VENV)/installed
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/agc_detector.py devices
 	$(PYTHON) layout/agc_detector.py draw
@@ -42,7 +53,7 @@ RECORDS := records/funask_records.toml
 CROSSINGS := slow_1p08V_0C,fast_1p08V_85C,sf_1p20V_27C,fs_1p20V_27C,slow_passive_fast_1p08V_85C,fast_passive_slow_1p32V_0C
 JOBS ?= 8
 
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim $(RECORDS) pattern --corner $(CROSSINGS) --at vin=0.002,0.2 --samples 0 -j $(JOBS) \
 		--out build/records/crossings_pattern | tee build/crossings_pattern.log

@@ -12,7 +12,7 @@ venv envelope 0 pwl(0 0 3u 0 3.02u 1 16u 1 16.02u 0 17u 0 17.02u 1 19u 1 19.02u 
 
 .control
 save v(data) v(envelope) v(vdd) i(vsup) v(xrx.env) v(xrx.vth)
-tran 1n 32u 0 1n
+tran 1n 32u 0 2n
 meas tran idd_avg avg i(vsup) from=15u to=31u
 let idd_ma = -idd_avg*1000
 echo "idd_ma = $&idd_ma"

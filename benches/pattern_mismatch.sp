@@ -11,7 +11,7 @@ venv envelope 0 pwl(0 0 3u 0 3.02u 1 16u 1 16.02u 0 17u 0 17.02u 1 19u 1 19.02u 
 
 .control
 save v(data) v(envelope) v(vdd) v(xrx.env) v(xrx.vth)
-tran 1n 24.5u 0 1n
+tran 1n 24.5u 0 3n
 wrdata pattern.txt v(data) v(envelope) v(vdd) v(xrx.env) v(xrx.vth)
 .endc
 .end

@@ -261,12 +261,81 @@ xmdnv valleyflip valleybranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 xmdpv valleyflip valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 * valley branch as a source
 
-* balance node, high while too strong
+* balance node
+* err takes the net current of the four unit copies, about 19 nA per mV of
+* DDA error at typical. Two class-AB followers hold it at a set level and
+* pass the surplus and the deficit on. Their standing currents are equal
+* wherever the net current is zero, so only the mismatch of the two 4 nA
+* output paths adds to the loop offset.
 xmerr1 err peakbranch VDD VDD sg13_lv_pmos w=6u l=4u m=2
 xmerr2 err valleyflip VDD VDD sg13_lv_pmos w=1u l=4u m=2
 xmerr3 err refpflip VSS VSS sg13_lv_nmos w=1u l=4u m=2
 xmerr4 err refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=2
 * unit copies of the four branches
+xmsplitn upin splitn err VSS sg13_lv_nmos w=0.5u l=1u
+* one replica unit, small for little load on err; passes the deficit
+xmsplitp downin splitp err err sg13_lv_pmos w=2u l=1u
+* one replica unit, passes the surplus. Its own well at err removes the body
+* effect, and 2 um width keeps 0.09 V on the replica sink at ss, 1.08 V, 0 C.
+
+* follower bias
+* The replica stack sets the followers' gates one NMOS and one PMOS drop
+* apart, so each follower carries about 25 nA at balance.
+xmsplitsrc splitn vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u
+* one rate unit, about 150 nA
+xmsplitnd splitn splitn splitlevel VSS sg13_lv_nmos w=0.5u l=1u m=6
+* six units of xmsplitn, about 25 nA each
+xmsplitpd splitp splitp splitlevel splitlevel sg13_lv_pmos w=2u l=1u
+* one unit of xmsplitp, in its own well like it
+xmsplitsink splitp upbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=2
+* two gain-up units, about 25 nA
+
+* balance level
+* The copies' output conductance moves the balance by about 1 mV of DDA
+* error for every 28 mV on err. A self-biased inverter puts err where the
+* copies balance, which follows (VDD + VGSn - VSGp) / 2 over the corners.
+xmlevelp splitlevel splitlevel VDD VDD sg13_lv_pmos w=1.5u l=8u
+xmleveln splitlevel splitlevel VSS VSS sg13_lv_nmos w=1u l=8u
+* width ratio sets the trip within 30 mV of the copies' balance at every
+* corner, L=8 keeps the current at 1.3 uA (2.4 uA at fast, 0 C)
+
+* gain-down path
+xmdownd downin downin VSS VSS sg13_lv_nmos w=0.5u l=4u
+* 1:1 at the follower current, ten times the off current at ff, 85 C
+xmdowncopy downcas downin VSS VSS sg13_lv_nmos w=0.5u l=4u
+* unit of xmdownd
+xmdowncas downmid splitlevel downcas VSS sg13_lv_nmos w=0.5u l=1u
+* unit of xmsplitn as cascode, so the copy's drain sits near the diode's.
+* Without it the copy read 36% high, which moved the balance by 0.4 mV of
+* DDA error.
+xmdownlimd downlimd vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u m=6
+* one limit source for each diode unit
+xmdownmir downmid downmid downlimd VDD sg13_lv_pmos w=0.5u l=2u m=6
+* six units against one, the path's 1/6
+xmdownlim downlim vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
+* the former slow gain-down source, about 45 nA. Both sides of the last
+* mirror sit on equal sources, so the ratio holds below the limit.
+xmdownout VC downmid downlim VDD sg13_lv_pmos w=0.5u l=2u
+* unit of xmdownmir, about 3 nA per mV of DDA error into VC
+
+* gain-up path
+xmupmir upin upin VDD VDD sg13_lv_pmos w=0.5u l=2u m=6
+* six units against one, the path's 1/6
+xmupcopy upmid upin VDD VDD sg13_lv_pmos w=0.5u l=2u
+* unit of xmupmir
+xmupd upmid upgate uplimd VSS sg13_lv_nmos w=0.5u l=4u
+* 1:1 at about 4 nA, L=4 for 2 um2 of matching
+xmuplimd uplimd upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
+* limit source on the diode side, equal to xmuplim
+xmupfollow VDD upmid upgate VSS sg13_lv_nmos w=0.5u l=0.5u
+* Its VGS keeps the diode's drain about 0.35 V up. At ff, 85 C the diode
+* carries little more than its own off current and would not saturate.
+xmupfollowbias upgate upbias VSS VSS sg13_lv_nmos w=0.5u l=2u m=8
+* eight gain-up units, about 100 nA for the two L=4 gates
+xmupout VC upgate uplim VSS sg13_lv_nmos w=0.5u l=4u
+* unit of xmupd
+xmuplim uplim upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
+* the former gain-up source, which limits the output to about 12 nA
 
 * fast threshold node
 * Three copies of the same branches against 2.5 uA, so the fast threshold
@@ -279,32 +348,22 @@ xmthr4 thr refnbranch VSS VSS sg13_lv_nmos w=1u l=4u m=6
 xmthr thr IB VSS VSS sg13_lv_nmos w=2u l=2u m=5
 * 2.5 uA threshold
 
-* error decisions
-xminvp1 weak err VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xminvn1 weak err VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-* L=0.5 keeps the crowbar current low while err settles mid-rail
+* fast decision
 xminvp3 fastb thr VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xminvn3 fastb thr VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-* same as the balance inverter
+* L=0.5 keeps the crowbar current low while thr passes mid-rail
 xminvp4 fast fastb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xminvn4 fast fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter: fastb already swings rail to rail, and FAST drives only
+* the peak hold's 0.5 by 0.13 um release gate
 
-* loop filter charge pump
-xmdownsrc downsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=6u
-* a third of a unit, about 5 mV/us slow gain-down
-* With the present VGA law a full unit cuts faster than the holds bleed,
-* and the over-cut then takes the slow gain-up over 10 us to recover.
-xmdownsw VC weak downsrc VDD sg13_lv_pmos w=0.5u l=0.13u
-* on while too strong
+* fast gain-down
 xmfastsrc fastsrc vcbias VDD VDD sg13_lv_pmos w=0.5u l=2u m=4
 * four units, about 65 mV/us in all while fast
 * Six units over-cut the start-up by 2 dB at typical before the holds released.
-xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.13u
-* on beyond the fast threshold
-xmupsw VC weak upsrc VSS sg13_lv_nmos w=0.5u l=0.13u
-* on while too weak
-xmupsrc upsrc upbias VSS VSS sg13_lv_nmos w=0.5u l=2u
-* about 12 nA, 1.3 mV/us gain-up
+xmfastsw VC fastb fastsrc VDD sg13_lv_pmos w=0.5u l=0.5u
+* on beyond the fast threshold. L=0.5 cuts its off current at ff, 85 C from
+* about 2 nA to 0.2 nA, under a tenth of the band's 3 nA per mV.
 
 * loop capacitor
 xcloop1 VC VSS cap_cmim w=57.26u l=57.26u

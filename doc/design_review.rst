@@ -46,9 +46,10 @@ designed (those decks are not in the repository).
        too strong, so 2 and 20 mV inputs start 23 to 43 dB low.
      - blocks
      - VC starts at VSS (maximum gain), the peak hold from VSS and the valley hold from VDD.
-     - ``amplitude`` and ``pattern`` benches start from a 1 us supply ramp with no initial
-       condition. VC, VPK and VVL over the first 6 us at 2 mV are plotted in
-       ``doc/startup_2mv.png``.
+     - ``pattern`` and ``attack`` benches start from a 1 us supply ramp with no initial
+       condition, and the attack post prints VC, VPK and VVL at 6 us at every corner (the
+       ``amplitude`` bench pre-charges VC, see C2). VC, VPK and VVL over the first 6 us at 2 mV
+       are plotted in ``doc/startup_2mv.png``.
    * - R5
      - A four-bit zero run: 0.8 dB of gain rise plus up to 0.3 dB of static detector error
        reaches the 1.0 dB limit.
@@ -135,9 +136,10 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
    * - C2
      - The amplitude was read while VC still moved (slow, 200 mV, 0.6134 to 0.6217 V between 13 and
        15 us).
-     - The bench runs 24 us, and the run fails as a measurement error when the straight-line fit of
-       VC's per-cycle mean moves more than 0.5 mV over the last 2 us. The fit reads a drift and
-       not the dither of the bang-bang charge pump.
+     - The run fails as a measurement error when the straight-line fit of VC's per-cycle mean
+       moves more than 0.5 mV over the last 2 us. The fit reads a drift and not a pump's dither.
+       Since the proportional band the loop settles without dither, and the run starts with VC
+       pre-charged a little below every corner's settled value and lasts 15 us.
      - ``amplitude`` at every corner and in the 20 samples of ``loop_error_sigma``; the measurement's
        tests cover a drift in both directions, a dither and the ripple.
    * - C3
@@ -188,9 +190,9 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
        named in the README.
    * - C8
      - Start-up of the self-biased parts was shown only at typical.
-     - The amplitude bench prints VC, VPK and VVL at 6 us from the ramp, and the README gives them at
-       every corner at 2 mV.
-     - ``amplitude`` at 2 mV at every corner; the start-up plot stays.
+     - The attack bench, which starts from the ramp at 2 mV, prints VC, VPK and VVL at 6 us, and
+       the README gives them at every corner.
+     - ``attack`` at every corner; the start-up plot stays.
    * - C9
      - The rectifier's standing current was the difference of nearly equal currents. At fast hot
        the idle ENV stood above VTH, one mismatch sample put VTH below the idle ENV, and TP's gain
@@ -202,3 +204,38 @@ the pattern at crossing corners. Each case below was repaired in the second cut.
      - ``rectifier_levels`` at the four corners and over 20 samples, ``pattern`` at every corner,
        and the project's own row decode_mismatch (``pattern_mismatch`` at 2 mV over 8 samples at
        typical, which prints the smallest ENV against VTH margin beside the bit errors).
+
+Review of the drawn core
+------------------------
+
+The receiver with its drawn detector was read again, with a clean-clone CI run, and eight cases
+came back. The two below are repaired. The others (the held level set by the rectifying node's
+wake-up, leakage into the nA rates, ratios drawn as merged fingers, the attack bench's zero-run
+window, the VGA's structure and TP's mismatch in the trim) are still open, and the failure notes
+and the pending list carry what has been tried for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 38 22
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D2
+     - The DDA decided balance with an inverter, so VC saw-toothed by about 1 mV at a 1.5 to 2 us
+       period, the settling check failed loops that had arrived, and the slow gain-down pulse
+       over-cut the 1 dB step (-0.42 dB slow, -0.43 dB fast cold).
+     - A proportional band: class-AB followers on the balance node pass the branch surplus and
+       deficit to two mirror paths into VC, about 3 nA per mV of DDA error, limited at the former
+       slow rates; the fast path stays. Every amplitude run settles without dither, and the 1 dB
+       step reads +0.03 dB at typical, -0.28 dB at slow and -0.35 dB at fast cold. Slow and fast
+       cold stay open, because the loop sits low or unsettled before the step there.
+     - ``amplitude`` (the settling check) and ``attack`` (small_low_db) at every corner, on the
+       extracted core, in the CI run named in the README.
+   * - D8
+     - ``make pattern`` in a fresh clone with an empty HOME stopped at once, because nothing built
+       the detector's GDS and nothing outside CI installed the Python packages.
+     - The Makefile makes its own Python environment with what the project imports, and the main
+       job builds the core first. CI only adds the system packages and calls ``make check``.
+     - ``make pattern`` and ``.ci/run`` in a fresh clone with an empty HOME.

@@ -8,7 +8,46 @@ Block figures in the first-cut notes come from block testbenches run in plain ng
 block was designed, at the corner named (those decks are not in the repository). Later block figures
 come from ``signoff sim records/funask_records.toml BENCH --corner CORNER`` with the block benches
 named there (``vga_law``, ``detector_holds``, ``rectifier_levels``, ``comparator_levels``, ``leak``),
-and receiver figures from ``signoff sim`` runs of the receiver benches, all on the schematic.
+and receiver figures from ``signoff sim`` runs of the receiver benches, all on the schematic
+unless a note says extracted.
+
+Open rows and their attempts
+----------------------------
+
+Each receiver row that is still missed, with its best figure on the extracted core and the
+attempts recorded below under the titles given. The best figures are from the attack and
+amplitude runs with the proportional band (the clean-clone CI run at commit 0dff475, extracted
+core).
+Two causes remain. The holds read high at fast hot, so the loop sits 1.7 dB low there before
+any step, and at slow the fast path hands over well above target on a flat stretch of the law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 55
+
+   * - Row
+     - Best figure (limit)
+     - Attempts
+   * - amplitude
+     - -1.72 dB at fast hot (within 1.5 dB)
+     - four mirror units and L = 0.5 um on the surplus diode and charge devices (Held level high
+       at fast, 85 C); a longer valley mirror and 40 nA more bleed, then the leakage-driven sink
+       (Held level at fast hot by a leakage-driven sink); the standing current with a matched
+       sink; the cascoded mirror and replica clamp on x
+   * - attack_settle
+     - 6.58 us at slow, none at fast hot (at most 5 us)
+     - the slow gain-down unit (Slow attack from 2 mV at typical); law attempts 4 and 5; the
+       leakage-driven sink; the proportional band
+   * - attack_undershoot
+     - -1.83 dB at fast hot (at least -1.5 dB)
+     - the held-level attempts listed for amplitude; the proportional band
+   * - zero_run_low
+     - -1.25 dB at fast hot (at least -1.0 dB)
+     - the held-level attempts listed for amplitude; the proportional band
+   * - agc_loop_damping
+     - -0.28 dB at slow, -0.35 dB at fast cold, -1.83 dB at fast hot (at least -0.25 dB)
+     - the slow gain-down source at L = 4 and 6 um and the doubled fast release (Loop over-cuts
+       after a 1 dB step); the proportional band
 
 VGA
 ---
@@ -487,8 +526,74 @@ Dither read as an unsettled loop
    reltol 1e-3) samples 6, 19 and 20 failed at 0.57 to 1.65 mV. Halving the gain-up
    (L = 4 um, about 0.65 mV/us, which law attempt 5 also needs for its 0.15 dB/us budget) made
    it worse: 8 of 21 runs failed, because the loop then reaches target later. A DDA with a
-   proportional region around balance, in place of the decision inverter, removes the dither,
-   and is the next step for the loop rows.
+   proportional region around balance, in place of the decision inverter, removes the dither
+   (next note).
+
+Proportional band in place of the decision inverter
+   The balance node err now feeds two class-AB followers, which hold it at a set level and pass
+   the surplus and the deficit of the four branch copies on to two mirror paths into VC. Each
+   path is a sixth of the follower current, about 3 nA per mV of DDA error, and stops at the
+   former slow rates (about 45 nA gain-down and 12 nA gain-up), because each path's last mirror
+   sits on two equal copies of the former pump source. The fast path is unchanged. On the
+   schematic detector VC moves 0.000 to 0.004 mV over the last 2 us in every amplitude run,
+   against 0.442 mV before at typical, 20 mV, and the loop settles with a time constant of 0.6
+   to 0.8 us. Block sweeps put the balance within 0.6 mV of DDA error of the old decision point
+   at every corner, and mismatch of the new stage adds 0.28 to 0.34 mV sigma of DDA error
+   (block runs of 20 to 40 fixed-seed samples). The figures of the receiver runs are in the
+   next notes and in the README.
+
+Follower bias without headroom
+   The first bias of the class-AB split held err on one NMOS diode (0.25 V at typical), with
+   both PMOS replicas in the VDD well. The replica sink was pulled to 0 V, err sat at 0.44 V
+   and the NMOS branch copies ran near triode, so the band's slope fell from 3 to 0.5 nA per mV.
+   The PMOS follower and its replica now sit in their own wells at 2 um width, which leaves
+   0.09 V on the sink at ss, 1.08 V, 0 C.
+
+Balance moved by the level of err
+   The output conductance of the branch copies moves the balance by about 1 mV of DDA error for
+   every 28 mV on err. Two stacked NMOS diodes as the level put the balance at +1.2, +3.7, -1.9
+   and -5.4 mV at typical, slow, fast cold and fast hot. A self-biased inverter follows the level
+   at which the copies balance, and the same block sweeps read -0.03, +0.55, -0.58 and -0.16 mV.
+
+Band limits from a new bias line
+   The first limits came from a new PMOS line fed through an NMOS copy with about 0.8 V on its
+   drain, and in weak inversion they read 15 to 26 nA (gain-up) and 49 to 93 nA (gain-down) over
+   the corners. The limits are now the former pump sources themselves, on both sides of each
+   path's last mirror, so the ratio holds below the limit.
+
+Gain-down copy high from its drain voltage
+   The NMOS copy of the gain-down path had 0.7 V more on its drain than its diode and read 36%
+   high, so the two paths no longer cancelled at balance and the band's zero moved by 0.4 mV of
+   DDA error. A cascode with its gate on the balance level holds the copy's drain near the
+   diode's.
+
+Cascoded mirror and replica clamp on x (attempt, not taken)
+   Each track loop got a cascode on the mirror input, its gate from a replica of 160 (peak) or
+   40 (valley) surplus-diode units, in place of the level-shift follower, and a PMOS clamp from
+   x to VSS whose gate comes from a replica stack, so the clamp takes the mirror excess a few
+   nUT above the point where the surplus diode carries about 3 nA. The mirror units became
+   1.8 by 0.3 um (4 units), the peak charge ratio 8 for the attack loop's margin at fast cold,
+   and valley pair A two units like pair B. On the schematic ``detector_holds`` read the peak
+   hold +0.24, +1.48, -0.11 and -1.89 mV at typical, slow, fast cold and fast hot (-20.8,
+   -17.6, -19.5 and -2.9 before) and the valley hold -18.2, -0.5, -17.1 and -6.9 mV (-3.4,
+   +11.9, -2.0 and +35.7 before), the amplitude at fast hot, 20 mV read -0.80 dB against -1.79,
+   and at ss, 1.08 V, 0 C +0.50 dB against +1.84. The lowest track-loop margin was 49.1 deg.
+   Drawn and extracted (DRC and LVS clean), detector_offset_sigma read 8.59 mV against the 8 mV
+   limit (``signoff run signoff/agc_detector.toml``; 5.71 mV on the schematic against 4.40 for
+   the landed loops), so it was not taken. The wider weak-inversion mirror units are the likely
+   cause. The valley hold still spreads by 18.7 mV over the corners and follows the supply
+   (-23.3 mV at ss, 1.2 V against +0.6 mV at ss, 1.08 V), a static offset that a 5 MHz
+   carrier shows as well, because both valley pairs sit at the full amplitude where their gm
+   is small. Holding both valley pairs near balance, as the peak loop does, is the next step.
+
+Standing current with a matched sink (attempt, not taken)
+   A sink of two 25 nA units on x, eighteen matched units on the peak hold and a replica-biased
+   clamp on x were tried on the schematic. The clamp has no gain, and between peaks the mirror
+   excess reaches 28 uA, so x still rose about 0.2 V, the surplus diode lost its standing
+   current and the matched sink became an extra release. The peak hold read -36.1, -38.4,
+   -33.5 and -30.6 mV at typical, slow, fast cold and fast hot (block runs of the
+   ``detector_holds`` deck). A common-gate follower on x (+35 to +91 mV with a fixed sink) and
+   a gate-sensed copy of the surplus diode driving the clamp (-32.6 to -23.1 mV) did no better.
 
 Receiver and benches
 --------------------
@@ -527,7 +632,26 @@ Amplitude read during start-up
    runs 20 us and the run fails as a measurement error when the per-cycle mean of VC moves more than
    0.5 mV over the last 2 us, so an unsettled loop can't pass as a figure. With the slower fast
    gain-down the start-up at slow reaches target only near 16 us (200 mV) and was still recovering
-   its overshoot at 20 us (1.36 mV over the last 2 us), so the run is now 24 us.
+   its overshoot at 20 us (1.36 mV over the last 2 us), so the run was 24 us.
+
+Amplitude runs spent on the start-up
+   The 32 amplitude runs of 24 us were half of CI's CPU time, and most of each run was the climb
+   of VC from the maximum-gain end at the fast rate. The amplitude figures are static, so the
+   bench now pre-charges the loop capacitor to a little more gain than any corner settles at
+   (0.165, 0.3575 and 0.55 V at 2, 20 and 200 mV), and the loop comes in by itself from that
+   side. The power-up from the ramp with no initial condition stays in the pattern and attack
+   benches, and the attack post now prints VC, VPK and VVL at 6 us.
+
+   A fixed length did not serve. The slow corner at 2 mV crosses a flat stretch of the law at
+   the band's 45 nA gain-down limit (about 4.5 mV/us), and from 0.16 V a 13 us run still moved
+   1.51 mV over its last 2 us. With 15 us every corner passed, but 3 of 20 loop_error_sigma
+   samples did not: a start 3 dB strong makes the fast path over-cut by up to 1.3 dB (sample 1
+   fell to 172 mV at 4 us), and the band's 12 nA gain-up then takes about 10 us to bring it back
+   (``signoff sim`` on the extracted core with the proportional band). So the run now pauses
+   every half microsecond from 6 us and stops once VC has stayed within 0.2 mV over 2 us, or
+   at 24 us. The post's settling check is unchanged and still decides, so a run that has not
+   arrived fails as before. The 20 mV runs at typical now stop near 10.5 us and sample 1 at
+   22 us, where it reads +10.6 mV.
 
 Integrating track loop read as positive feedback
    Read closed, from the detector's input to its hold, a track loop integrates on the hold
@@ -548,8 +672,8 @@ Tolerance set against a finer run
    stops after the first step moves by 0.3 dB with any small change of the run, so that figure
    carries about 0.3 dB of spread whatever the tolerance. The receiver configuration now runs at
    reltol 1e-3, which cuts the CPU time of a run by 24 to 30% (amplitude 210 against 301 s,
-   pattern 558 against 735 s). A 2 ns largest step in place of 1 ns saved only 5%, because the
-   step is set by the truncation error, not by the limit.
+   pattern 558 against 735 s). A 2 ns largest step in place of 1 ns then saved only 5%, because
+   the truncation error set the step at that tolerance (next but one note).
 
 Sampled input noise set the pattern run's time step
    The pattern benches drew their 10 nV/rtHz from a 2 ns sample-and-hold source, whose steps are
@@ -559,6 +683,46 @@ Sampled input noise set the pattern run's time step
    (reltol 1e-3, commit 756f3f5 with the new source) the pattern decodes with 0 errors in 259 s of
    CPU against 572 s, and its smallest margin is 44.9 mV against 54.3 mV with the sampled source,
    so the tones are the harder case, not the easier one.
+
+Largest time step of the pattern and amplitude benches
+   At reltol 1e-3 the step sits on its 1 ns limit (an amplitude run at typical took 4032
+   accepted points in 4 us), so the limit and not the truncation error sets the CPU time. With
+   a 2 ns limit the pattern at slow, 200 mV decodes with a margin of 56.613 mV against 56.606
+   and 0.92590 mA against 0.92599, in 254 s of CPU against 325 s, and at fast hot, 2 mV with
+   39.08 mV against 39.76 mV (the CI run at commit 6460707). A 3 ns limit then read within
+   0.05 mV of margin and 0.03% of supply current of 2 ns at fast hot and slow, 2 and 200 mV
+   (39.03 against 38.98, 40.80 against 40.81, 55.62 against 55.59 and 56.61 against 56.64 mV,
+   ``signoff sim`` on the core with the proportional band), in 16% less CPU, so the pattern
+   benches then ran with 3 ns. Note that input noise tones above about 80 MHz are not resolved
+   at that step. The VGA's bandwidth and the 3 to 5 MHz envelope filter leave them little
+   weight, which the unchanged margins bear out.
+
+   The 3 ns limit failed in the CI run at commit 2d3b1d7: the pattern at fast cold, 200 mV stopped
+   at 5.2501 us with "Timestep too small" (trouble with node ibias), and the decode row had no
+   figure there. A run of the same deck with every node saved showed that the nodes moving most in
+   its last steps were the carrier's own, with ibias steady at 0.366 V, so the step control gave
+   out, not the circuit. The same deck runs through at 2 and at 2.5 ns, and at 3 ns with 1 pF added
+   on the IBIAS pin (margin 59.91 mV, as at 2 ns), which was not taken: it changes every bench and
+   was run only here. At 2 ns all 16 pattern runs (1, 2, 20 and 200 mV at the four corners,
+   ``signoff sim`` at commit 2d3b1d7 with the limit changed) decode with 0 errors, with margins
+   within 0.2 mV of the 3 ns runs of that CI run (46.87 against 47.00 mV at fast cold, 1 mV; 38.98
+   against 39.03 mV at fast hot, 2 mV) except typical, 1 mV (49.40 against 51.34 mV, a stretch row
+   with 49 mV of margin). The pattern bench is back at 2 ns, at about 40% more CPU than 3 ns. The
+   mismatch deck keeps 3 ns, under which all 8 of its samples ran in that CI run.
+
+   The amplitude bench now runs at 2 ns too, to pay for it. Against 1 ns (the same CI run
+   against ``signoff sim`` at 2d3b1d7 with the limit changed, all 32 runs) error_mv reads 0.3
+   to 1.2 mV higher, at most 0.05 dB against the tenth of a margin of 0.13 dB at the corners
+   that meet the row; loop_error_sigma reads 3.707 mV against 3.714 mV, and the 32 runs take
+   57 CPU minutes against 92. The attack bench keeps 1 ns: at 2 ns small_low_db at typical moved
+   from -0.161 to -0.106 dB (``signoff sim`` at commit 8d803f7), more than a tenth of its
+   margin, and settle_us at typical sits 0.025 us inside its limit.
+
+Per-cycle amplitude read low between coarse steps
+   The per-cycle amplitude joined the simulator's points with straight lines before projecting
+   each cycle on sine and cosine, which reads a 20 MHz sine 0.13% low at 1 ns steps and 0.5% low
+   at 2 ns. A cubic spline now joins them (error below 0.02% at 2 ns, with a test), and the
+   amplitude figures at 1 ns read about 0.26 mV higher than before.
 
 No scalar index in ngspice
    ``inoise_spectrum[0]`` stops ngspice with "indexing a scalar" after a one-point ``.noise``. The

@@ -11,11 +11,11 @@ Crossings
 ``make crossings`` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at six crossings:
 slow and cold (ss, 1.08 V, 0 C), fast and hot at the lowest supply (ff, 1.08 V, 85 C), sf and fs at
 1.2 V and 27 C, and slow and fast process with the opposite resistor and capacitor corners. The
-figures below come from one pass over the circuits of commit 6460707 (reltol 1e-3, the tone noise
-source), run from a tree at commit 5740a23 that held the turning-sink change before it was
-committed. The first four pattern runs came from ``make crossings JOBS=4``, which was stopped to
-free the machine, and the rest from the same two ``signoff sim`` commands with the remaining
-corners. The margin is the smallest ENV-against-VTH decision margin of the pattern.
+figures below come from one ``make crossings JOBS=8`` on the circuits of commit 3dd1e5c (the DDA
+with its proportional band, the extracted core, the pattern at a 3 ns largest step and the
+amplitude run pre-charged). The margin is the smallest ENV-against-VTH decision margin of the
+pattern. The run before the band (commit 6460707) read the same margins within 0.2 mV and the
+amplitudes +1.84, -1.41, +0.51, -0.07, +0.33 and -0.50 dB.
 
 .. list-table::
    :header-rows: 1
@@ -26,30 +26,30 @@ corners. The margin is the smallest ENV-against-VTH decision margin of the patte
      - Amplitude at 20 mV
    * - slow_1p08V_0C
      - 0 bit errors, 67.3 mV
-     - 0 bit errors, 71.8 mV
-     - +1.84 dB (fails 1.5 dB)
+     - 0 bit errors, 71.9 mV
+     - +1.91 dB (fails 1.5 dB)
    * - fast_1p08V_85C
      - 0 bit errors, 40.2 mV
      - 0 bit errors, 42.0 mV
-     - -1.41 dB
+     - -1.40 dB
    * - sf_1p20V_27C
      - 0 bit errors, 61.6 mV
      - 0 bit errors, 65.3 mV
-     - +0.51 dB
+     - +0.53 dB
    * - fs_1p20V_27C
      - 0 bit errors, 57.5 mV
      - 0 bit errors, 60.4 mV
-     - -0.07 dB
+     - -0.03 dB
    * - slow_passive_fast_1p08V_85C
      - 0 bit errors, 54.5 mV
      - 0 bit errors, 57.2 mV
-     - +0.33 dB
+     - +0.37 dB
    * - fast_passive_slow_1p32V_0C
-     - 0 bit errors, 53.5 mV
+     - 0 bit errors, 53.6 mV
      - 0 bit errors, 56.3 mV
-     - -0.50 dB
+     - -0.38 dB
 
-Every pattern decodes. The amplitude at slow and cold sits 47 mV above target, the one crossing
+Every pattern decodes. The amplitude at slow and cold sits 49 mV above target, the one crossing
 outside the 1.5 dB of the specification, and fast at 1.08 V and 85 C comes within 0.1 dB of it
 (-30 mV). Both follow the held level's spread with temperature (failure notes, "Amplitude at the
 slow and cold crossing"), and the slow and cold case stands in the pending list.

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasurementError(RuntimeError):
@@ -135,25 +136,36 @@ def cycle_amplitude(t, vod, period, start, stop):
     """Amplitude of the carrier's fundamental in each whole cycle from `start` to `stop`.
 
     Each cycle is resampled on a uniform grid and projected on sine and cosine, so a peak
-    that falls between simulator steps is not lost.  Returns cycle centres and amplitudes.
+    that falls between simulator steps is not lost.  The resampling is a cubic spline,
+    because a straight line between steps of 2 ns reads a 20 MHz sine 0.5% low.
+    Returns cycle centres and amplitudes.
     """
     t, vod = _check_trace(t, vod)
     if start < t[0] or stop > t[-1] or stop - start < period:
         raise MeasurementError("window outside the trace or shorter than one cycle")
     points = 64
-    centres, samples = _cycle_samples(t, vod, period, start, stop, points)
+    # ngspice repeats a time point at a breakpoint, which a spline can't take
+    t, first = np.unique(t, return_index=True)
+    centres, samples = _cycle_samples(t, vod[first], period, start, stop, points, CubicSpline)
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
     in_phase = 2 * samples @ np.cos(phase) / points
     quadrature = 2 * samples @ np.sin(phase) / points
     return centres, np.hypot(in_phase, quadrature)
 
 
-def _cycle_samples(t, v, period, start, stop, points):
-    """Each whole cycle from `start` resampled at `points` uniform phases; returns centres and rows."""
+def _cycle_samples(t, v, period, start, stop, points, interpolant=None):
+    """Each whole cycle from `start` resampled at `points` uniform phases; returns centres and rows.
+
+    Straight lines join the samples unless an interpolant class such as CubicSpline is given.
+    """
     cycles = int(math.floor((stop - start) / period + 1e-9))
     grid = start + period * (np.arange(cycles)[:, None] + (np.arange(points)[None, :] + 0.5) / points)
     centres = start + period * (np.arange(cycles) + 0.5)
-    return centres, np.interp(grid.ravel(), t, v).reshape(cycles, points)
+    if interpolant is None:
+        values = np.interp(grid.ravel(), t, v)
+    else:
+        values = interpolant(t, v)(grid.ravel())
+    return centres, values.reshape(cycles, points)
 
 
 def to_db(amplitude, target):

@@ -35,7 +35,8 @@ def attack(folder, output, label):
 
 
 def startup(folder, output, label):
-    t, (vc, vpk, vvl) = measure.read_wrdata(folder / "startup.txt", 3)
+    """The first 6 us of an attack run, which starts from the supply ramp at 2 mV."""
+    t, (vc, vpk, vvl) = measure.read_wrdata(folder / "holds.txt", 3)
     early = t <= 6e-6
     figure, axes = plt.subplots(figsize=(7, 3.5))
     for values, name in ((vpk, "VPK"), (vvl, "VVL"), (vc, "VC")):

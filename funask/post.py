@@ -28,6 +28,8 @@ EDGE_SKIP_S = 0.1e-6
 # amplitude bench: the loop counts as settled when VC moves at most this much over the last 2 us
 SETTLED_WINDOW_S = 2e-6
 SETTLED_VC_V = 0.5e-3
+
+# the attack bench starts from the supply ramp at 2 mV with no initial condition
 STARTUP_PROBE_S = 6e-6
 
 
@@ -62,10 +64,8 @@ def pattern(folder, bits=PATTERN):
 
 def amplitude(folder):
     t, (vod,) = measure.read_wrdata(folder / "amplitude.txt", 1)
-    t_hold, (vc, peak, valley) = measure.read_wrdata(folder / "startup.txt", 3)
+    t_hold, (vc,) = measure.read_wrdata(folder / "vc.txt", 1)
     stop = t[-1]
-    start = [float(np.interp(STARTUP_PROBE_S, t_hold, trace)) for trace in (vc, peak, valley)]
-    print("at 6 us from the ramp: VC {:.4f} V, VPK {:.4f} V, VVL {:.4f} V".format(*start))
     movement = measure.settled_movement(t_hold, vc, 1 / CARRIER_HZ, stop - SETTLED_WINDOW_S, stop)
     if movement > SETTLED_VC_V:
         raise measure.MeasurementError(
@@ -78,6 +78,10 @@ def amplitude(folder):
 
 
 def attack(folder):
+    t_hold, holds = measure.read_wrdata(folder / "holds.txt", 3)
+    start = [float(np.interp(STARTUP_PROBE_S, t_hold, trace)) for trace in holds]
+    print("at 6 us from the ramp: VC {:.4f} V, VPK {:.4f} V, VVL {:.4f} V".format(*start))
+
     t, (vod,) = measure.read_wrdata(folder / "attack.txt", 1)
     last_run_end = ATTACK_STEPS[-1][3]
     times, cycles = measure.cycle_amplitude(

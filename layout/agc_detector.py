@@ -119,20 +119,38 @@ DEVICES = {
     "mthr3": ("n", "thr", "refpflip", "VSS", 1, 4, 6),
     "mthr4": ("n", "thr", "refnbranch", "VSS", 1, 4, 6),
     "mthr": ("n", "thr", "IB", "VSS", 2, 2, 5),
-    # error decisions
-    "minvp1": ("p", "weak", "err", "VDD", 0.5, 0.5, 1),
-    "minvn1": ("n", "weak", "err", "VSS", 0.5, 0.5, 1),
+    # proportional band: class-AB split of err, balance level, gain-down and gain-up paths
+    "msplitn": ("n", "upin", "splitn", "err", 0.5, 1, 1),
+    "msplitp": ("p", "downin", "splitp", "err", 2, 1, 1, "err"),
+    "msplitsrc": ("p", "splitn", "vcbias", "VDD", 0.5, 2, 1),
+    "msplitnd": ("n", "splitn", "splitn", "splitlevel", 0.5, 1, 6),
+    "msplitpd": ("p", "splitp", "splitp", "splitlevel", 2, 1, 1, "splitlevel"),
+    "msplitsink": ("n", "splitp", "upbias", "VSS", 0.5, 2, 2),
+    "mlevelp": ("p", "splitlevel", "splitlevel", "VDD", 1.5, 8, 1),
+    "mleveln": ("n", "splitlevel", "splitlevel", "VSS", 1, 8, 1),
+    "mdownd": ("n", "downin", "downin", "VSS", 0.5, 4, 1),
+    "mdowncopy": ("n", "downcas", "downin", "VSS", 0.5, 4, 1),
+    "mdowncas": ("n", "downmid", "splitlevel", "downcas", 0.5, 1, 1),
+    "mdownlimd": ("p", "downlimd", "vcbias", "VDD", 0.5, 6, 6),
+    "mdownmir": ("p", "downmid", "downmid", "downlimd", 0.5, 2, 6),
+    "mdownlim": ("p", "downlim", "vcbias", "VDD", 0.5, 6, 1),
+    "mdownout": ("p", "VC", "downmid", "downlim", 0.5, 2, 1),
+    "mupmir": ("p", "upin", "upin", "VDD", 0.5, 2, 6),
+    "mupcopy": ("p", "upmid", "upin", "VDD", 0.5, 2, 1),
+    "mupd": ("n", "upmid", "upgate", "uplimd", 0.5, 4, 1),
+    "muplimd": ("n", "uplimd", "upbias", "VSS", 0.5, 2, 1),
+    "mupfollow": ("n", "VDD", "upmid", "upgate", 0.5, 0.5, 1),
+    "mupfollowbias": ("n", "upgate", "upbias", "VSS", 0.5, 2, 8),
+    "mupout": ("n", "VC", "upgate", "uplim", 0.5, 4, 1),
+    "muplim": ("n", "uplim", "upbias", "VSS", 0.5, 2, 1),
+    # fast decision
     "minvp3": ("p", "fastb", "thr", "VDD", 0.5, 0.5, 1),
     "minvn3": ("n", "fastb", "thr", "VSS", 0.5, 0.5, 1),
     "minvp4": ("p", "fast", "fastb", "VDD", 0.5, 0.13, 1),
     "minvn4": ("n", "fast", "fastb", "VSS", 0.5, 0.13, 1),
-    # loop filter charge pump
-    "mdownsrc": ("p", "downsrc", "vcbias", "VDD", 0.5, 6, 1),
-    "mdownsw": ("p", "VC", "weak", "downsrc", 0.5, 0.13, 1),
+    # fast gain-down
     "mfastsrc": ("p", "fastsrc", "vcbias", "VDD", 0.5, 2, 4),
-    "mfastsw": ("p", "VC", "fastb", "fastsrc", 0.5, 0.13, 1),
-    "mupsw": ("n", "VC", "weak", "upsrc", 0.5, 0.13, 1),
-    "mupsrc": ("n", "upsrc", "upbias", "VSS", 0.5, 2, 1),
+    "mfastsw": ("p", "VC", "fastb", "fastsrc", 0.5, 0.5, 1),
 }
 
 # MIM capacitors: top plate, bottom plate, w, l
@@ -144,6 +162,11 @@ CAPACITORS = {
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "RPK", "RVL", "IB", "VC", "vpk", "vvl"]
+
+def units(name, count):
+    """A device split into `count` equal units, for interdigitating a ratio with its diode."""
+    return [("unit", name)] * count
+
 
 # floorplan, bottom row first
 # "n" and "p" rows sit on a tap strip of their rail; a "well" row gives each device
@@ -175,13 +198,18 @@ ROWS = [
     ("n", "DDA", ["mdtn", ("dummy", 4, 1), ("unit", "mdn1"), ("unit", "mdn2"), ("unit", "mdn2"),
                   ("unit", "mdn1"), ("dummy", 4, 1), "mdnf", "mdnd1", "mdnd2", "mdnv", "merr3", "merr4",
                   "mthr3", "mthr4"]),
-    ("n", "bias and pump", ["mthr", "mnp0", "mnp3", "mn3", "minvn1", "minvn3", "minvn4", "mupsw",
-                            "mupsrc"]),
+    ("n", "bias and pump", ["mthr", "mnp0", "mnp3", "mn3", "minvn3", "minvn4", "mleveln",
+                            *units("msplitnd", 3), "msplitn", *units("msplitnd", 3),
+                            *units("msplitsink", 2), "mdownd", "mdowncopy", "mdowncas", "mupd", "mupout",
+                            "muplimd", "muplim", "mupfollow", *units("mupfollowbias", 8)]),
     ("p", "DDA", ["mdtp", ("dummy", 4, 1), ("unit", "mdp1"), ("unit", "mdp2"), ("unit", "mdp2"),
                   ("unit", "mdp1"), ("dummy", 4, 1), "mdpd1", "mdpd2", "mdpf", "mdpv", "merr1", "merr2",
                   "mthr1", "mthr2"]),
-    ("p", "bias and pump", ["mp0", "mibvalley", "mp3", "mpn3", "minvp1", "minvp3", "minvp4", "mdownsrc",
-                            "mdownsw", "mfastsrc", "mfastsw"]),
+    ("p", "bias and pump", ["mp0", "mibvalley", "mp3", "mpn3", "minvp3", "minvp4", "mfastsrc", "mfastsw",
+                            "msplitsrc", "mlevelp", *units("mdownmir", 3), "mdownout", *units("mdownmir", 3),
+                            *units("mdownlimd", 3), "mdownlim", *units("mdownlimd", 3),
+                            *units("mupmir", 3), "mupcopy", *units("mupmir", 3)]),
+    ("well", "balance split", ["msplitp", "msplitpd"]),
     ("cap", "capacitors", ["pk_chold", "vl_chold", "cloop1", "cloop2"]),
 ]
 

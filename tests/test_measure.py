@@ -94,6 +94,17 @@ def test_cycle_amplitude_of_a_sine(amplitude):
     assert np.allclose(cycles, amplitude, rtol=2e-3)
 
 
+def test_cycle_amplitude_on_coarse_uneven_steps():
+    # steps of 1.5 to 2.5 ns, as ngspice takes them with a 2 ns largest step; a straight line
+    # between them reads about 0.5% low
+    rng = np.random.default_rng(7)
+    times = np.concatenate([[0], np.cumsum(rng.uniform(1.5e-9, 2.5e-9, 1200))])
+    times = np.insert(times, 500, times[500])
+    vod = 0.2 * np.sin(2 * np.pi * 20e6 * times + 1.1)
+    _, cycles = measure.cycle_amplitude(times, vod, 50e-9, 0.5e-6, 2.0e-6)
+    assert np.allclose(cycles, 0.2, rtol=2e-4)
+
+
 def test_cycle_amplitude_follows_a_step():
     times = np.arange(0, 2e-6, 0.5e-9)
     vod = np.where(times < 1e-6, 0.1, 0.3) * np.sin(2 * np.pi * 20e6 * times)

@@ -63,7 +63,7 @@ def amplitude_folder(tmp_path, level, vc_drift):
     write_columns(tmp_path / "amplitude.txt", times, level * np.sin(2 * np.pi * 20e6 * times))
     hold = np.arange(0, 20.0001e-6, 2e-9)
     vc = 0.4 + vc_drift * hold / hold[-1] + 2e-3 * np.sin(2 * np.pi * 20e6 * hold)
-    write_columns(tmp_path / "startup.txt", hold, vc, 0.8 + 0 * hold, 0.4 + 0 * hold)
+    write_columns(tmp_path / "vc.txt", hold, vc)
     return tmp_path
 
 
@@ -72,7 +72,6 @@ def test_amplitude_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "error_db = -6.02" in out
     assert "error_mv = -100" in out
-    assert "VC 0.4000 V, VPK 0.8000 V, VVL 0.4000 V" in out
 
 
 def test_amplitude_unsettled_fails(tmp_path):
@@ -95,6 +94,8 @@ def attack_folder(tmp_path, cases):
         error[(times >= run_end) & (times < run_end + post.BIT_S)] = after
     amplitude = 0.2 * 10 ** (error / 20)
     write_columns(tmp_path / "attack.txt", times, amplitude * np.sin(2 * np.pi * 20e6 * times))
+    hold = np.arange(0, 39.1e-6, 10e-9)
+    write_columns(tmp_path / "holds.txt", hold, hold * 1e4, 0.8 + 0 * hold, 0.4 + hold * 1e3)
     return tmp_path
 
 
@@ -108,6 +109,18 @@ def test_attack_figures_take_the_worse_step(tmp_path, capsys, order):
     assert float(figures["low_db"]) == pytest.approx(-1.2, abs=0.02)
     assert float(figures["zero_run_high_db"]) == pytest.approx(0.7, abs=0.02)
     assert float(figures["zero_run_low_db"]) == pytest.approx(-0.4, abs=0.02)
+
+
+def test_attack_prints_the_start_up_state(tmp_path, capsys):
+    post.attack(attack_folder(tmp_path, [(6.0, 2.0, -1.2, 0.7), (3.0, 3.0, -1.1, -0.4)]))
+    assert "at 6 us from the ramp: VC 0.0600 V, VPK 0.8000 V, VVL 0.4060 V" in capsys.readouterr().out
+
+
+def test_attack_without_holds_fails(tmp_path):
+    folder = attack_folder(tmp_path, [(6.0, 2.0, -1.2, 0.7), (3.0, 3.0, -1.1, -0.4)])
+    (folder / "holds.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.attack(folder)
 
 
 @pytest.mark.parametrize("order", [1, -1])

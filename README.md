@@ -32,79 +32,86 @@ The rectifier also takes REFP and REFN, which set its VTH replica.
 | vga | `circuits/vga.sp` | three NMOS pairs with steered tails, gain in dB linear in VC (VC = 0 is maximum gain) |
 | fixed_gain | `circuits/fixed_gain.sp` | degenerated pair, +12 dB set by rsil ratios, CMFB |
 | offset_integrator | `circuits/offset_integrator.sp` | degenerated gm-C integrator into the VGA's auxiliary pairs |
-| agc_detector | `circuits/agc_detector.sp`, drawn by `layout/agc_detector.py` | peak and valley track loops with equal tails, clamped holds with two-rate release, DDA, loop capacitor |
+| agc_detector | `circuits/agc_detector.sp`, drawn by `layout/agc_detector.py` | peak and valley track loops with equal tails, clamped holds with two-rate release, DDA with a proportional band around balance and a fast path, loop capacitor |
 | trim_dac | `circuits/trim_dac.sp` | rsil string between REFP and REFN, RPK and RVL taps; code 1000 sits four steps off the middle to cancel the typical loop error |
 | rectifier | `circuits/rectifier.sp` | AC-coupled full-wave current rectifier with class AB clamps, envelope filter, TP level, VTH replica driven from REFP and REFN |
 | comparator | `circuits/comparator.sp` | hysteresis comparator and DATA buffer |
 | funask_rx | `circuits/funask_rx.sp` | the top, with estimated wire loads |
 
-The detector core, 109 MOS and four MIM capacitors on 48,367 um2, has its track-loop pairs, DDA
-pairs and track mirrors in ABBA groups with dummies, the two hold capacitors side by side, a ptap
-ring on VSS around each NMOS row and ntap strips in each NWell. The picture is made by
+The detector core, 126 MOS and four MIM capacitors on 51,669 um2, has its track-loop pairs, DDA
+pairs and track mirrors in ABBA groups with dummies, the proportional band's mirror ratios as unit
+devices around their copies, the two hold capacitors side by side, a ptap ring on VSS around each
+NMOS row and ntap strips in each NWell. The picture is made by
 `python3 layout/agc_detector.py plot` from the built GDS:
 
 ![drawn detector core](doc/agc_detector_layout.png)
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit 6460707 (`signoff
-run` whole on both configurations; 2139 s wall time and 271.5 CPU minutes on 8 cores). The receiver's
-blocks are schematic except the AGC detector, which is its extracted layout in every receiver bench.
-The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold (ff, 1.32 V, 0 C)
-and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not run; a dash is a run
-whose figure could not be read, and its reason is in the pending list.
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit 0dff475 (`signoff
+run` whole on both configurations; 1721 s wall time and 214.9 CPU minutes on 8 cores). The
+receiver's blocks are schematic except the AGC detector, which is its extracted layout in every
+receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold
+(ff, 1.32 V, 0 C) and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not
+run; a dash is a run whose figure could not be read, and its reason is in the pending list.
 
 | Row | Figure | Limit | Typical | Slow | Fast cold | Fast hot | Status |
 |---|---|---|---|---|---|---|---|
 | decode_typical | pattern.bit_errors at 20 mV | 0 | 0 | | | | met |
 | decode | pattern.bit_errors at 2 / 200 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | decode_1mv (stretch) | pattern.bit_errors at 1 mV | 0 | 0 | 0 | 0 | 0 | met |
-| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 (margin 19.7 to 57.9 mV) | | | | met |
-| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.14 / +0.12 / +0.14 | -0.04 / -0.07 / -0.07 | -0.16 / -0.16 / -0.16 | -1.79 / -1.75 / -1.77 | unmet |
-| attack_settle | attack.settle_us | at most 5 | 5.03 | 6.63 | 2.53 | - | unmet |
-| attack_undershoot | attack.low_db | at least -1.5 | -0.23 | -0.42 | -0.89 | -1.97 | unmet |
-| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.78 | 0.07 | 1.13 | -1.02 | unmet |
-| zero_run_low | attack.zero_run_low_db | at least -1.0 | +0.08 | -0.21 | -0.74 | -1.51 | unmet |
-| agc_loop_damping | attack.small_low_db | at least -0.25 | -0.17 | -0.42 | -0.43 | -1.97 | unmet |
-| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 7.87 | | | | met |
-| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 3.75 | | | | met |
+| decode_mismatch (own row) | pattern_mismatch.bit_errors at 2 mV, 8 samples | 0 | 0 in all 8 (margin 36.0 to 61.1 mV) | | | | met |
+| amplitude | amplitude.error_db at 2 / 20 / 200 mV | within 1.5 dB | +0.18 / +0.20 / +0.19 | +0.00 / +0.09 / +0.00 | -0.11 / -0.07 / -0.10 | -1.72 / -1.70 / -1.72 | unmet |
+| attack_settle | attack.settle_us | at most 5 | 4.98 | 6.58 | 3.78 | - | unmet |
+| attack_undershoot | attack.low_db | at least -1.5 | -0.20 | -0.28 | -1.10 | -1.83 | unmet |
+| zero_run_high | attack.zero_run_high_db | at most 1.0 | 0.73 | 0.12 | 0.93 | -0.92 | met |
+| zero_run_low | attack.zero_run_low_db | at least -1.0 | +0.24 | -0.05 | -0.30 | -1.25 | unmet |
+| agc_loop_damping | attack.small_low_db | at least -0.25 | +0.03 | -0.28 | -0.35 | -1.83 | unmet |
+| loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 3.71 | | | | met |
+| detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 4.36 | | | | met |
 | trim_residual | trim.residual_mv | at most 3 mV | | | | | not built |
-| noise | noise.input_nv at 20 MHz | at most 10 | 6.68 | 7.98 | 6.24 | 8.44 | met |
+| noise | noise.input_nv at 20 MHz | at most 10 | 6.70 | 7.98 | 6.28 | 8.33 | met |
 | supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
-| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 50.4 | 62.8 | 47.0 | 50.8 | met |
+| detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 52.5 | 65.1 | 47.0 | 50.8 | met |
 | cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
 | model_agreement | model.agree_db | at most 0.5 | | | | | not built |
 
 The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match,
 detector_offset_sigma met on the extracted layout and the planted layout fault caught by LVS. The
 receiver configuration ended SIGNOFF OPEN, with the items of the pending list open, and its planted
-hold-cap fault is caught by detector_loop_margin. The fast hot corner is where most loop rows fail:
-its holds read high, so the loop settles 1.8 dB low before any step. The attack at slow settles
-late because the fast gain-down hands over well above 1 dB there (doc/failures.rst). The noise
-figure includes the 200 ohm source, 1.8 nV/rtHz.
+hold-cap fault is caught by detector_loop_margin. The DDA's proportional band took the dither out
+of VC, so every amplitude run and every mismatch sample settles. The fast hot corner is where most
+loop rows fail: its holds read high, so the loop settles 1.7 dB low before any step. The attack at
+slow settles late because the fast gain-down hands over well above 1 dB there (doc/failures.rst).
+The noise figure includes the 200 ohm source, 1.8 nV/rtHz.
 
-CI's CPU total, 271.5 minutes, would take about 136 minutes on a 2-core machine, beyond the 120
-that CI allows there (pending). The receiver configuration runs at reltol 1e-3 and its pattern
-noise is a sum of seeded tones, both checked against finer runs in the failure notes. The 32
-amplitude runs of 24 us are now about half of the total.
+CI's CPU total, 214.9 minutes, is over the 200 that a 2-core machine allows (pending). Summed from
+each run's wall time (one thread a run), the pattern runs at a 2 ns largest step take 70 minutes,
+the 32 amplitude runs 59, the 4 attack runs 38, the 20 detector runs 23 and the 8 mismatch pattern
+runs 20. The receiver configuration runs at reltol 1e-3 and its pattern noise is a sum of seeded
+tones, both checked against finer runs in the failure notes, which also give the checks of each
+largest time step.
 
-VC, VPK and VVL at 6 us from the supply ramp, from the amplitude runs at 2 mV of the same CI run:
+VC, VPK and VVL at 6 us from the supply ramp, from the attack runs (which start at 2 mV) of the
+same CI run:
 
 | Corner | VC | VPK | VVL |
 |---|---|---|---|
-| typical | 0.189 V | 0.806 V | 0.377 V |
-| slow | 0.168 V | 0.822 V | 0.355 V |
-| fast cold | 0.168 V | 0.790 V | 0.390 V |
-| fast hot | 0.223 V | 0.802 V | 0.367 V |
+| typical | 0.187 V | 0.809 V | 0.373 V |
+| slow | 0.168 V | 0.822 V | 0.362 V |
+| fast cold | 0.169 V | 0.790 V | 0.389 V |
+| fast hot | 0.221 V | 0.803 V | 0.363 V |
 
-The plots below are from the first cut (commit 7f4aa0f) and are kept for the start-up picture; the
-attack bench has since changed to two 20 dB steps and the detector to the drawn core. The attack
-bench at typical (held values and output amplitude against time):
+The attack bench at typical (output amplitude, and the held values with VC, against time), drawn by
+`python3 -m funask.plots` from the attack run of the CI run at commit 2d3b1d7, whose attack deck
+and circuits are those of 0dff475 (it read the same attack figures). After each 20 dB step the
+valley hold saw-tooths for about 3 us before the loop settles; the held level and the clamps are
+open (pending held_level):
 
 ![attack](doc/attack_typical.png)
 
-VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV:
+VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV, from the same run:
 
 ![start-up](doc/startup_2mv.png)
 
@@ -123,11 +130,13 @@ VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV:
 ## Set-up
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy, pytest and gdstk (matplotlib for the plots), the klayout Python module in
-`$PYTHON_EXE` for the kit's device PCells, GNU make and `signoff`, the sign-off command installed on
-the design machines. signoff runs every bench at the four corners of the locked limits and judges
-each figure against the specification's limits. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+with its venv module, the klayout Python module in `$PYTHON_EXE` for the kit's device PCells, GNU
+make and `signoff`, the sign-off command installed on the design machines. The Makefile makes its
+own Python environment (`$TMPDIR/funask-venv`, or `VENV=...`) with numpy, scipy, pytest, gdstk and
+matplotlib on first use, and builds the detector core before any receiver run. signoff runs every
+bench at the four corners of the locked limits and judges each figure against the specification's
+limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in `signoff/pending`.
 
 The main job decodes the pattern at 20 mV, typical corner, and prints the sent and decided bits,
 the bit errors and the supply current:
@@ -142,7 +151,7 @@ row detector_offset_sigma. This is what CI (`.ci/run`) calls:
     make check
 
 The gm/ID tables are remade by `make tables`. `python3 -m funask.plots` draws the attack and
-start-up plots from a bench's run folder. Block sweeps and the crossings of the specification's
+start-up plots from an attack run's folder. Block sweeps and the crossings of the specification's
 ranges are in `records/funask_records.toml`, which CI never runs. One bench at one corner runs as
 
     signoff sim records/funask_records.toml vga_law --corner slow_1p08V_85C
