@@ -16,7 +16,7 @@ Open rows and their attempts
 
 Each receiver row that is still missed, with its best figure on the extracted core and the
 attempts recorded below under the titles given. The best figures are from the attack and
-amplitude runs with the proportional band (the clean-clone CI run at commit 0dff475, extracted
+amplitude runs with the proportional band (the clean-clone CI run at commit b59fe55, extracted
 core).
 Two causes remain. The holds read high at fast hot, so the loop sits 1.7 dB low there before
 any step, and at slow the fast path hands over well above target on a flat stretch of the law.
@@ -697,21 +697,21 @@ Largest time step of the pattern and amplitude benches
    at that step. The VGA's bandwidth and the 3 to 5 MHz envelope filter leave them little
    weight, which the unchanged margins bear out.
 
-   The 3 ns limit failed in the CI run at commit 2d3b1d7: the pattern at fast cold, 200 mV stopped
+   The 3 ns limit failed in a CI run of these circuits: the pattern at fast cold, 200 mV stopped
    at 5.2501 us with "Timestep too small" (trouble with node ibias), and the decode row had no
    figure there. A run of the same deck with every node saved showed that the nodes moving most in
    its last steps were the carrier's own, with ibias steady at 0.366 V, so the step control gave
    out, not the circuit. The same deck runs through at 2 and at 2.5 ns, and at 3 ns with 1 pF added
    on the IBIAS pin (margin 59.91 mV, as at 2 ns), which was not taken: it changes every bench and
    was run only here. At 2 ns all 16 pattern runs (1, 2, 20 and 200 mV at the four corners,
-   ``signoff sim`` at commit 2d3b1d7 with the limit changed) decode with 0 errors, with margins
+   ``signoff sim`` on the same circuits with the limit changed) decode with 0 errors, with margins
    within 0.2 mV of the 3 ns runs of that CI run (46.87 against 47.00 mV at fast cold, 1 mV; 38.98
    against 39.03 mV at fast hot, 2 mV) except typical, 1 mV (49.40 against 51.34 mV, a stretch row
    with 49 mV of margin). The pattern bench is back at 2 ns, at about 40% more CPU than 3 ns. The
    mismatch deck keeps 3 ns, under which all 8 of its samples ran in that CI run.
 
    The amplitude bench now runs at 2 ns too, to pay for it. Against 1 ns (the same CI run
-   against ``signoff sim`` at 2d3b1d7 with the limit changed, all 32 runs) error_mv reads 0.3
+   against ``signoff sim`` on the same circuits with the limit changed, all 32 runs) error_mv reads 0.3
    to 1.2 mV higher, at most 0.05 dB against the tenth of a margin of 0.13 dB at the corners
    that meet the row; loop_error_sigma reads 3.707 mV against 3.714 mV, and the 32 runs take
    57 CPU minutes against 92. The attack bench keeps 1 ns: at 2 ns small_low_db at typical moved

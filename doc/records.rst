@@ -11,7 +11,7 @@ Crossings
 ``make crossings`` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at six crossings:
 slow and cold (ss, 1.08 V, 0 C), fast and hot at the lowest supply (ff, 1.08 V, 85 C), sf and fs at
 1.2 V and 27 C, and slow and fast process with the opposite resistor and capacitor corners. The
-figures below come from one ``make crossings JOBS=8`` on the circuits of commit 3dd1e5c (the DDA
+figures below come from one ``make crossings JOBS=8`` on the circuits of commit b59fe55 (the DDA
 with its proportional band, the extracted core, the pattern at a 3 ns largest step and the
 amplitude run pre-charged). The margin is the smallest ENV-against-VTH decision margin of the
 pattern. The run before the band (commit 6460707) read the same margins within 0.2 mV and the

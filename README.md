@@ -48,7 +48,7 @@ NMOS row and ntap strips in each NWell. The picture is made by
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit 0dff475 (`signoff
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit b59fe55 (`signoff
 run` whole on both configurations; 1721 s wall time and 214.9 CPU minutes on 8 cores). The
 receiver's blocks are schematic except the AGC detector, which is its extracted layout in every
 receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold
@@ -104,8 +104,8 @@ same CI run:
 | fast hot | 0.221 V | 0.803 V | 0.363 V |
 
 The attack bench at typical (output amplitude, and the held values with VC, against time), drawn by
-`python3 -m funask.plots` from the attack run of the CI run at commit 2d3b1d7, whose attack deck
-and circuits are those of 0dff475 (it read the same attack figures). After each 20 dB step the
+`python3 -m funask.plots` from the attack run of a CI run with the pattern bench at 3 ns, whose attack deck
+and circuits are those of b59fe55 (it read the same attack figures). After each 20 dB step the
 valley hold saw-tooths for about 3 us before the loop settles; the held level and the clamps are
 open (pending held_level):
 
