@@ -2,7 +2,7 @@ CONFIG := signoff/funask.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all check pattern test signoff tables noise crossings clean layout
+.PHONY: all check pattern test signoff tables noise crossings clean layout model model-records
 
 all: test
 
@@ -30,7 +30,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole even when another fails
-signoff:
+signoff: model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 tables: $(VENV)/installed
@@ -59,6 +59,19 @@ crossings: layout
 		--out build/records/crossings_pattern | tee build/crossings_pattern.log
 	signoff sim $(RECORDS) amplitude --corner $(CROSSINGS) --at vin=0.02 --samples 0 -j $(JOBS) \
 		--out build/records/crossings_amplitude | tee build/crossings_amplitude.log
+
+# Verilog-A receiver model, compiled for ngspice's pre_osdi
+model: build/model/funask_rx.osdi
+
+build/model/funask_rx.osdi: models/funask_rx.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# model records outside CI: the release after a downward step, the code search and the
+# amplitude over the input range, at the typical corner; the figures go into doc/records.rst
+model-records: layout model
+	signoff sim $(RECORDS) model_records --corner $(TYPICAL) --samples 0 \
+		--out build/records/model | tee build/model_records.log
 
 clean:
 	rm -rf build

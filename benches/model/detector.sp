@@ -1,0 +1,52 @@
+* model block run: agc_detector loop current against a slow amplitude ramp, clamps, release and bleed
+vsup vdd 0 {vdd}
+ibias vdd ib dc 10u
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+
+* code-1000 taps of the trim string, as in the detector bench
+rpktop refp rpk_tap 26.05k
+rpkbottom rpk_tap refn 29.95k
+rvltop refp rvl_tap 29.95k
+rvlbottom rvl_tap refn 26.05k
+rpkpath rpk_tap rpk 2k
+rvlpath rvl_tap rvl 2k
+crpk rpk 0 10f
+crvl rvl 0 10f
+
+* fixed-gain stage output, about 8 kohm a side: the amplitude ramps from 140 to 260 mV and back
+* at 24 mV/us, slower than the holds bleed, then 400 mV against the clamps, then no carrier
+bsigp sigp 0 v=0.65 + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 11.3u, 0.14, 11.4u, 0.14, 11.41u, 0.4, 12.4u, 0.4, 12.41u, 0, 15u, 0)*sin(2*pi*20e6*time)
+bsign sign 0 v=0.65 - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 11.3u, 0.14, 11.4u, 0.14, 11.41u, 0.4, 12.4u, 0.4, 12.41u, 0, 15u, 0)*sin(2*pi*20e6*time)
+rsp sigp inp 8k
+rsn sign inn 8k
+
+* wire, rectifier and offset integrator inputs
+cwp inp 0 30f
+cwn inn 0 30f
+crecp inp 0 15f
+crecn inn 0 15f
+cofsp inp 0 15f
+cofsn inn 0 15f
+
+* VC held at mid range, its current averaged over 100 ns (1 V a nA)
+vvc vc 0 dc 0.5 ac 1
+xdet vdd 0 inp inn refp refn rpk rvl ib vc agc_detector
+bfilt 0 filt i=1e6*i(vvc)
+rfilt filt 0 1k
+cfilt filt 0 100p
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(filt) v(xdet.vpk) v(xdet.vvl) i(vvc)
+tran 1n 15u 0 1n
+let vod = v(inp) - v(inn)
+wrdata detector.txt vod v(filt) v(xdet.vpk) v(xdet.vvl)
+destroy
+
+* loop capacitance from the current at 1 MHz
+ac lin 1 1meg 1meg
+let loop_capacitance = imag(i(vvc))/(2*pi*1e6)
+echo "loop_capacitance = $&loop_capacitance"
+.endc
+.end
