@@ -33,10 +33,9 @@ MODEL_PARAMETERS = (
 
 # detector block run timing, as in benches/model/detector.sp
 RAMP_UP = (1e-6, 6.2e-6)
-RAMP_DOWN = (6.3e-6, 11.3e-6)
 RAMP_TOP = (6.0e-6, 6.3e-6)
-CLAMP_WINDOW = (11.9e-6, 12.4e-6)
-CARRIER_OFF_S = 12.41e-6
+CLAMP_WINDOW = (6.8e-6, 7.3e-6)
+CARRIER_OFF_S = 7.31e-6
 
 # rectifier block run: carrier off, then three levels; each figure is averaged over the last 1 us
 RECTIFIER_OFF = (3e-6, 4e-6)
@@ -191,26 +190,20 @@ def vga_law(corner, folder):
 
 # detector
 
-def turn_amplitude(t, vod, current, up=RAMP_UP, down=RAMP_DOWN):
-    """Amplitude at which the loop current turns from gain-up to gain-down, as the detector bench
-    reads it: the peak in the 50 ns before the first rising zero of the current on the upward ramp
-    and before its last falling zero on the downward one, averaged."""
+def turn_amplitude(t, vod, current, window=RAMP_UP):
+    """Amplitude at which the loop current first turns from gain-up to gain-down on a rising
+    ramp, read as the detector bench reads it: the peak in the 50 ns before the crossing."""
     t, vod = measure._check_trace(t, vod)
     _, current = measure._check_trace(t, current)
-    peaks = []
-    for (start, stop), rising in ((up, True), (down, False)):
-        inside = np.nonzero((t >= start) & (t <= stop))[0]
-        if inside.size < 2:
-            raise ModelError("detector trace does not span the ramp")
-        sign = current[inside] > 0
-        edges = inside[1:][sign[1:] != sign[:-1]]
-        edges = [index for index in edges if bool(current[index] > 0) == rising]
-        if not edges:
-            raise ModelError("loop current does not turn on the " + ("upward" if rising else "downward") + " ramp")
-        crossing = t[edges[0] if rising else edges[-1]]
-        window = (t >= crossing - 50e-9) & (t <= crossing)
-        peaks.append(float(np.max(vod[window])))
-    return float(np.mean(peaks)), peaks
+    inside = np.nonzero((t >= window[0]) & (t <= window[1]))[0]
+    if inside.size < 2:
+        raise ModelError("detector trace does not span the ramp")
+    positive = current[inside] > 0
+    rising = inside[1:][positive[1:] & ~positive[:-1]]
+    if rising.size == 0:
+        raise ModelError("loop current does not turn to gain-down on the ramp")
+    crossing = t[rising[0]]
+    return float(np.max(vod[(t >= crossing - 50e-9) & (t <= crossing)]))
 
 
 def loop_rates(errors, rates, top_rates):
@@ -289,6 +282,19 @@ def hold_rates(t, vpk, vvl):
     }
 
 
+def detector_turn(corner, folder):
+    """Amplitude at which the detector's own loop settles with a steady carrier."""
+    run_ngspice(corner.deck("model block run: detector loop", block_deck("detector_loop")),
+                folder, "detector_loop")
+    t, (vod, vc) = measure.read_wrdata(Path(folder) / "detector_loop.txt", 2)
+    stop = t[-1]
+    movement = measure.settled_movement(t, vc, 1 / CARRIER_HZ, stop - SETTLED_WINDOW_S, stop)
+    if movement > SETTLED_VC_V:
+        raise ModelError(f"detector loop not settled: VC moves {movement * 1e3:.2f} mV over the last 2 us")
+    _, cycles = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, stop - 1e-6, stop)
+    return {"turn": float(np.mean(cycles)), "turn_vc_movement": movement}
+
+
 def detector(corner, folder):
     text = run_ngspice(corner.deck("model block run: detector", block_deck("detector")),
                        folder, "detector")
@@ -296,7 +302,7 @@ def detector(corner, folder):
     if not 1e-12 < capacitance < 100e-12:
         raise ModelError(f"loop capacitance {capacitance:.3g} F is not plausible")
     t, (vod, filtered, vpk, vvl) = measure.read_wrdata(Path(folder) / "detector.txt", 4)
-    turn, (upward_turn, _) = turn_amplitude(t, vod, filtered)
+    upward_turn = turn_amplitude(t, vod, filtered)
 
     # per-cycle amplitude on the upward ramp against the current in nA, 1 V a nA
     centres, amplitudes = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, RAMP_UP[0], RAMP_TOP[1])
@@ -304,7 +310,7 @@ def detector(corner, folder):
     on_top = (centres >= RAMP_TOP[0]) & (centres <= RAMP_TOP[1])
     values = loop_rates(2 * (amplitudes[~on_top] - upward_turn), rates[~on_top], rates[on_top])
     values.update(hold_rates(t, vpk, vvl))
-    values.update(turn=turn, loop_capacitance=capacitance)
+    values.update(ramp_turn=upward_turn, loop_capacitance=capacitance)
     return values
 
 
@@ -353,6 +359,7 @@ def parameters(folder, corner=None):
     params = {"vdd": corner.vdd, "refp": REFP_V, "refn": REFN_V}
     params.update(vga_law(corner, folder / "vga_law"))
     params.update(detector(corner, folder / "detector"))
+    params.update(detector_turn(corner, folder / "detector_loop"))
     params.update(rectifier(corner, folder / "rectifier"))
     return params
 
@@ -405,7 +412,7 @@ def target_amplitude(params, code=8, offset_v=0.0):
         "trim_units", 114) + offset_v
 
 
-def simulate(params, folder, vin, code=8, offset_v=0.0, tp_gain_scale=1.0, on_s=8e-6, off_s=4e-6):
+def simulate(params, folder, vin, code=8, offset_v=0.0, tp_gain_scale=1.0, on_s=12e-6, off_s=4e-6):
     """Steady carrier of `vin` (differential peak) for `on_s`, then none for `off_s`.
 
     VC starts where the model's law puts the target, so the run shows arrival within its first
@@ -474,7 +481,7 @@ BENCH_INPUTS = (0.002, 0.02, 0.2)
 
 # the transistor run starts with this much more gain than the model's law asks for, so the loop
 # comes in from one side on its gain-down path
-PRECHARGE_DB = 0.5
+PRECHARGE_DB = 1.5
 
 
 def emit(name, value, source):
@@ -514,8 +521,95 @@ def bench():
     print(f"CPU time of this process {time.process_time() - started:.1f} s (ngspice runs are children)")
 
 
+# records outside CI
+
+RELEASE_STEPS = ((0.2, 0.02), (0.02, 0.002))
+RELEASE_SETTLE_S = 10e-6
+RELEASE_RUN_S = 200e-6
+SEARCH_INPUT_V = 0.02
+SEARCH_OFFSETS_V = (-0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03)
+RANGE_INPUTS_V = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3)
+
+
+def release(params, folder, before, after):
+    """A 20 dB downward step after settling: the time until DATA is high again and stays so, and
+    until the amplitude is back within 1 dB of where the loop settled before the step."""
+    target = target_amplitude(params)
+    vc_start = vc_for_gain(params, 20 * math.log10(target / before))
+    stop = RELEASE_SETTLE_S + RELEASE_RUN_S
+    carrier = carrier_source(f"(time < {RELEASE_SETTLE_S:.6g} ? {before:.6g} : {after:.6g})")
+    run_ngspice(model_deck(params, carrier, stop, vc_start), folder, "release")
+    t, (out, vc, tp, data, env) = measure.read_wrdata(Path(folder) / "model.txt", 5)
+    centres, cycles = measure.cycle_amplitude(t, out, 1 / CARRIER_HZ, RELEASE_SETTLE_S - 1e-6, t[-1])
+    settled = float(np.mean(cycles[centres < RELEASE_SETTLE_S]))
+    error = measure.to_db(cycles, settled)
+    within = measure.settle_time(centres, error, RELEASE_SETTLE_S, 1.0)
+    high = data > 0.5 * params["vdd"]
+    after_step = t >= RELEASE_SETTLE_S
+    if not high[-1]:
+        raise ModelError("DATA still low at the end of the run")
+    low = np.nonzero(after_step & ~high)[0]
+    data_back = float(t[low[-1] + 1] - RELEASE_SETTLE_S) if low.size else 0.0
+    return {"data_us": data_back * 1e6, "within_1db_us": within * 1e6}
+
+
+def code_search(params, folder, offset_v, tp_target_v):
+    """Every code at a 20 mV tone: the code whose TP reading (on less off) is nearest the TP
+    level for target, and the amplitude it leaves."""
+    readings = []
+    for code in range(16):
+        result = simulate(params, Path(folder) / f"code_{code}", SEARCH_INPUT_V, code=code,
+                          offset_v=offset_v)
+        readings.append((abs(result["tp_on_v"] - result["tp_off_v"] - tp_target_v), code, result))
+    _, code, result = min(readings, key=lambda reading: reading[0])
+    return code, result["amplitude_v"]
+
+
+def records():
+    corner = Corner()
+    folder = corner.folder
+    params = parameters(folder / "blocks", corner)
+    lines = [f"model records at {corner.name}, written by python3 -m funask.model records"]
+
+    for before, after in RELEASE_STEPS:
+        name = f"release from {before * 1e3:g} to {after * 1e3:g} mV"
+        try:
+            values = release(params, folder / f"release_{before * 1e3:g}", before, after)
+            lines.append(f"{name}: DATA correct again after {values['data_us']:.1f} us, "
+                         f"within 1 dB after {values['within_1db_us']:.1f} us")
+        except measure.MeasurementError as error:
+            lines.append(f"{name}: failed, {error}")
+
+    tp_target = params["tp_slope"] * (TARGET_V - params["tp_dead"])
+    lines.append(f"code search at {SEARCH_INPUT_V * 1e3:g} mV, TP level for target {tp_target * 1e3:.1f} mV")
+    for offset_v in SEARCH_OFFSETS_V:
+        try:
+            code, amplitude = code_search(params, folder / f"search_{offset_v * 1e3:+g}", offset_v, tp_target)
+            lines.append(f"  offset {offset_v * 1e3:+.0f} mV: code {code:04b}, amplitude "
+                         f"{amplitude * 1e3:.2f} mV ({(amplitude - TARGET_V) * 1e3:+.2f} mV)")
+        except measure.MeasurementError as error:
+            lines.append(f"  offset {offset_v * 1e3:+.0f} mV: failed, {error}")
+
+    lines.append("amplitude over the input range, code 1000")
+    for vin in RANGE_INPUTS_V:
+        try:
+            result = simulate(params, folder / f"range_{vin * 1e3:g}", vin)
+            state = "settled" if result["vc_movement_v"] <= SETTLED_VC_V else "not settled"
+            lines.append(f"  {vin * 1e3:g} mV: {result['amplitude_v'] * 1e3:.2f} mV "
+                         f"({float(measure.to_db(result['amplitude_v'], TARGET_V)):+.2f} dB), "
+                         f"VC {result['vc_v']:.3f} V, {state}")
+        except measure.MeasurementError as error:
+            lines.append(f"  {vin * 1e3:g} mV: failed, {error}")
+
+    text = "\n".join(lines) + "\n"
+    (folder / "model_records.txt").write_text(text)
+    print(text, end="")
+    failures = sum("failed" in line for line in lines)
+    print(f"record_failures = {failures}")
+
+
 def main(argv):
-    commands = {"bench": bench}
+    commands = {"bench": bench, "records": records}
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: python3 -m funask.model {{{','.join(commands)}}}", file=sys.stderr)
         return 2

@@ -49,7 +49,7 @@ module funask_rx(INP, INN, TRIM3, TRIM2, TRIM1, TRIM0, OUT, VC, PK, VL, ENV, TP,
     parameter real swing = 0.67;
 
     // holds, in volts of amplitude and volts per second
-    parameter real attack = 5e8;
+    parameter real attack = 3e9;
     parameter real peak_bleed = 30e3;
     parameter real valley_bleed = 30e3;
     parameter real peak_release = 240e3;

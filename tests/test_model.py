@@ -98,28 +98,25 @@ def test_law_needs_the_full_sweep():
 
 # detector
 
-def ramp_run(up_turn=0.21, down_turn=0.17):
-    """Amplitude ramps of the detector run, with a loop current that turns at the given levels."""
-    t = np.arange(0, 11.3e-6, 1e-9)
-    level = np.interp(t, [0, 1e-6, 6e-6, 6.3e-6, 11.3e-6], [0.14, 0.14, 0.26, 0.26, 0.14])
+def ramp_run(turn=0.21):
+    """The upward amplitude ramp of the detector run, with a loop current that turns at `turn`."""
+    t = np.arange(0, 6.3e-6, 1e-9)
+    level = np.interp(t, [0, 1e-6, 6e-6, 6.3e-6], [0.14, 0.14, 0.26, 0.26])
     vod = level * np.sin(2 * np.pi * model.CARRIER_HZ * t)
-    turn = np.where(t < 6.25e-6, up_turn, down_turn)
-    current = np.tanh((level - turn) / 0.005)
-    return t, vod, current
+    return t, vod, np.tanh((level - turn) / 0.005)
 
 
-def test_turn_is_the_mean_of_both_ramps():
-    t, vod, current = ramp_run()
-    turn, (up, down) = model.turn_amplitude(t, vod, current)
-    assert up == pytest.approx(0.21, abs=1.5e-3)
-    assert down == pytest.approx(0.17, abs=1.5e-3)
-    assert turn == pytest.approx(0.19, abs=1e-3)
+def test_turn_on_the_ramp():
+    for turn in (0.17, 0.21):
+        assert model.turn_amplitude(*ramp_run(turn)) == pytest.approx(turn, abs=1.5e-3)
 
 
 def test_turn_with_the_current_reversed_fails():
     t, vod, current = ramp_run()
     with pytest.raises(model.ModelError):
         model.turn_amplitude(t, vod, -current)
+    with pytest.raises(model.ModelError):
+        model.turn_amplitude(t[:500], vod[:500], current[:500])
 
 
 def dda_curve(errors):
@@ -150,7 +147,7 @@ def test_loop_rates_with_the_sign_swapped_fail():
 
 def hold_run():
     """Both holds at their clamps, then released at 200 mV/us beyond 20 mV and bled at 30 mV/us."""
-    t = np.arange(11.5e-6, 15e-6, 1e-9)
+    t = np.arange(6.5e-6, 9.5e-6, 1e-9)
     off = model.CARRIER_OFF_S
 
     def hold(clamp, release, bleed):

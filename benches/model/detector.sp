@@ -1,4 +1,4 @@
-* model block run: agc_detector loop current against a slow amplitude ramp, clamps, release and bleed
+* model block run: agc_detector loop current on a slow amplitude ramp, clamps, release and bleed
 vsup vdd 0 {vdd}
 ibias vdd ib dc 10u
 vrefp refp 0 0.8
@@ -14,10 +14,10 @@ rvlpath rvl_tap rvl 2k
 crpk rpk 0 10f
 crvl rvl 0 10f
 
-* fixed-gain stage output, about 8 kohm a side: the amplitude ramps from 140 to 260 mV and back
-* at 24 mV/us, slower than the holds bleed, then 400 mV against the clamps, then no carrier
-bsigp sigp 0 v=0.65 + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 11.3u, 0.14, 11.4u, 0.14, 11.41u, 0.4, 12.4u, 0.4, 12.41u, 0, 15u, 0)*sin(2*pi*20e6*time)
-bsign sign 0 v=0.65 - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 11.3u, 0.14, 11.4u, 0.14, 11.41u, 0.4, 12.4u, 0.4, 12.41u, 0, 15u, 0)*sin(2*pi*20e6*time)
+* fixed-gain stage output, about 8 kohm a side: the amplitude ramps up from 140 to 260 mV at
+* 24 mV/us, slower than the holds bleed, then 400 mV against the clamps, then no carrier
+bsigp sigp 0 v=0.65 + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
+bsign sign 0 v=0.65 - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
 rsp sigp inp 8k
 rsn sign inn 8k
 
@@ -39,14 +39,14 @@ cfilt filt 0 100p
 .control
 set num_threads=1
 save v(inp) v(inn) v(filt) v(xdet.vpk) v(xdet.vvl) i(vvc)
-tran 1n 15u 0 1n
+tran 1n 9.5u 0 1n
 let vod = v(inp) - v(inn)
 wrdata detector.txt vod v(filt) v(xdet.vpk) v(xdet.vvl)
 destroy
 
-* loop capacitance from the current at 1 MHz
+* loop capacitance from the current at 1 MHz, which flows out of the source into VC
 ac lin 1 1meg 1meg
-let loop_capacitance = imag(i(vvc))/(2*pi*1e6)
+let loop_capacitance = -imag(i(vvc))/(2*pi*1e6)
 echo "loop_capacitance = $&loop_capacitance"
 .endc
 .end

@@ -1,0 +1,42 @@
+* model block run: agc_detector closing its own loop, the amplitude following VC as a gain law would
+vsup vdd 0 {vdd}
+ibias vdd ib dc 10u
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+
+* code-1000 taps of the trim string, as in the detector bench
+rpktop refp rpk_tap 26.05k
+rpkbottom rpk_tap refn 29.95k
+rvltop refp rvl_tap 29.95k
+rvlbottom rvl_tap refn 26.05k
+rpkpath rpk_tap rpk 2k
+rvlpath rvl_tap rvl 2k
+crpk rpk 0 10f
+crvl rvl 0 10f
+
+* fixed-gain stage output, about 8 kohm a side. The amplitude is 200 mV at VC = 0.5 V and falls
+* 60 dB a volt above it, so the loop settles at its own turn as it does in the receiver.
+bsigp sigp 0 v=0.65 + 0.1*exp(-0.11513*60*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+bsign sign 0 v=0.65 - 0.1*exp(-0.11513*60*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+rsp sigp inp 8k
+rsn sign inn 8k
+
+* wire, rectifier and offset integrator inputs
+cwp inp 0 30f
+cwn inn 0 30f
+crecp inp 0 15f
+crecn inn 0 15f
+cofsp inp 0 15f
+cofsn inn 0 15f
+
+xdet vdd 0 inp inn refp refn rpk rvl ib vc agc_detector
+.ic v(vc)=0.5
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(vc)
+tran 1n 8u 0 1n
+let vod = v(inp) - v(inn)
+wrdata detector_loop.txt vod v(vc)
+.endc
+.end
