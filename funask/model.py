@@ -185,7 +185,9 @@ def vga_law(corner, folder):
     text = run_ngspice(corner.deck("model block run: VGA law", block_deck("vga_law")),
                        folder, "vga_law")
     table = echoed(text, "law")
-    return fit_law(table[:, 0], table[:, 1], table[:, 2])
+    law = fit_law(table[:, 0], table[:, 1], table[:, 2])
+    law["common_mode"] = assigned(text, "common_mode")
+    return law
 
 
 # detector
@@ -243,18 +245,6 @@ def loop_rates(errors, rates, top_rates):
             "fast_rate": fast_rate, "fast_error": float(errors[beyond[0]])}
 
 
-def crossing_time(t, v, level, falling, after):
-    t, v = measure._check_trace(t, v)
-    inside = t >= after
-    tt, vv = t[inside], v[inside]
-    above = vv > level
-    edges = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    if edges.size == 0:
-        raise ModelError(f"no crossing of {level:.3f} V after {after * 1e6:.2f} us")
-    k = edges[0]
-    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
-
-
 def steepest_fall(t, v, start, span=50e-9):
     """Largest fall rate of `v` over `span` from `start` on, in V/s."""
     t, v = measure._check_trace(t, v)
@@ -265,27 +255,37 @@ def steepest_fall(t, v, start, span=50e-9):
 
 
 def hold_rates(t, vpk, vvl):
-    """Bleed of each hold in V/s once the carrier is off, read between 5 and 15 mV beyond its
-    reference as the detector_holds bench reads it, the fastest release, and each clamp."""
-    def bleed(trace, first, second, falling):
-        return 0.01 / (crossing_time(t, trace, second, falling, CARRIER_OFF_S)
-                       - crossing_time(t, trace, first, falling, CARRIER_OFF_S))
-
+    """Once the carrier is off: each hold's bleed as its slope over the run's last 0.5 us, where
+    the fast release is long over, its fastest release, and each clamp beyond its reference."""
+    t, vpk = measure._check_trace(t, vpk)
+    _, vvl = measure._check_trace(t, vvl)
+    if t[-1] - 0.5e-6 < CARRIER_OFF_S:
+        raise ModelError("detector trace ends before the holds bleed")
+    late = t >= t[-1] - 0.5e-6
     clamp = (t >= CLAMP_WINDOW[0]) & (t <= CLAMP_WINDOW[1])
-    return {
+    if np.count_nonzero(clamp) < 2:
+        raise ModelError("detector trace does not span the clamp window")
+    values = {
         "peak_release": steepest_fall(t, vpk, CARRIER_OFF_S),
-        "peak_bleed": bleed(vpk, REFP_V + 0.015, REFP_V + 0.005, True),
+        "peak_bleed": float(-np.polyfit(t[late], vpk[late], 1)[0]),
         "valley_release": steepest_fall(t, -vvl, CARRIER_OFF_S),
-        "valley_bleed": bleed(vvl, REFN_V + 0.005, REFN_V + 0.015, False),
+        "valley_bleed": float(np.polyfit(t[late], vvl[late], 1)[0]),
         "peak_clamp": float(np.max(vpk[clamp]) - REFP_V),
         "valley_clamp": float(REFN_V - np.min(vvl[clamp])),
     }
+    if min(values["peak_bleed"], values["valley_bleed"]) < 1e3:
+        raise ModelError("a hold bleeds less than 1 mV/us towards its reference")
+    return values
 
 
-def detector_turn(corner, folder):
-    """Amplitude at which the detector's own loop settles with a steady carrier."""
-    run_ngspice(corner.deck("model block run: detector loop", block_deck("detector_loop")),
-                folder, "detector_loop")
+def detector_turn(corner, folder, common_mode, ramp_turn):
+    """Amplitude at which the detector's own loop settles with a steady carrier.
+
+    A rising ramp reads the turn late, so the loop starts 10 mV below that reading.
+    """
+    deck = corner.deck("model block run: detector loop", block_deck("detector_loop"),
+                       cm=common_mode, start=ramp_turn - 0.01)
+    run_ngspice(deck, folder, "detector_loop")
     t, (vod, vc) = measure.read_wrdata(Path(folder) / "detector_loop.txt", 2)
     stop = t[-1]
     movement = measure.settled_movement(t, vc, 1 / CARRIER_HZ, stop - SETTLED_WINDOW_S, stop)
@@ -295,9 +295,9 @@ def detector_turn(corner, folder):
     return {"turn": float(np.mean(cycles)), "turn_vc_movement": movement}
 
 
-def detector(corner, folder):
-    text = run_ngspice(corner.deck("model block run: detector", block_deck("detector")),
-                       folder, "detector")
+def detector(corner, folder, common_mode):
+    text = run_ngspice(corner.deck("model block run: detector", block_deck("detector"),
+                                   cm=common_mode), folder, "detector")
     capacitance = assigned(text, "loop_capacitance")
     if not 1e-12 < capacitance < 100e-12:
         raise ModelError(f"loop capacitance {capacitance:.3g} F is not plausible")
@@ -358,8 +358,9 @@ def parameters(folder, corner=None):
     folder = Path(folder)
     params = {"vdd": corner.vdd, "refp": REFP_V, "refn": REFN_V}
     params.update(vga_law(corner, folder / "vga_law"))
-    params.update(detector(corner, folder / "detector"))
-    params.update(detector_turn(corner, folder / "detector_loop"))
+    params.update(detector(corner, folder / "detector", params["common_mode"]))
+    params.update(detector_turn(corner, folder / "detector_loop", params["common_mode"],
+                                params["ramp_turn"]))
     params.update(rectifier(corner, folder / "rectifier"))
     return params
 

@@ -14,10 +14,10 @@ rvlpath rvl_tap rvl 2k
 crpk rpk 0 10f
 crvl rvl 0 10f
 
-* fixed-gain stage output, about 8 kohm a side: the amplitude ramps up from 140 to 260 mV at
+* fixed-gain stage output at its own common mode, about 8 kohm a side: the amplitude ramps up from 140 to 260 mV at
 * 24 mV/us, slower than the holds bleed, then 400 mV against the clamps, then no carrier
-bsigp sigp 0 v=0.65 + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
-bsign sign 0 v=0.65 - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
+bsigp sigp 0 v={cm} + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
+bsign sign 0 v={cm} - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
 rsp sigp inp 8k
 rsn sign inn 8k
 

@@ -14,10 +14,12 @@ rvlpath rvl_tap rvl 2k
 crpk rpk 0 10f
 crvl rvl 0 10f
 
-* fixed-gain stage output, about 8 kohm a side. The amplitude is 200 mV at VC = 0.5 V and falls
-* 60 dB a volt above it, so the loop settles at its own turn as it does in the receiver.
-bsigp sigp 0 v=0.65 + 0.1*exp(-0.11513*60*(v(vc) - 0.5))*sin(2*pi*20e6*time)
-bsign sign 0 v=0.65 - 0.1*exp(-0.11513*60*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+* fixed-gain stage output at its own common mode, about 8 kohm a side. The amplitude is {start}
+* at VC = 0.5 V and falls 80 dB a volt above it, so the loop settles at its own turn as it does in
+* the receiver. The caller starts it just below the turn that a rising ramp reads. A steeper law
+* rang for microseconds at fast, 85 C.
+bsigp sigp 0 v={cm} + 0.5*{start}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+bsign sign 0 v={cm} - 0.5*{start}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
 rsp sigp inp 8k
 rsn sign inn 8k
 
@@ -30,12 +32,14 @@ cofsp inp 0 15f
 cofsn inn 0 15f
 
 xdet vdd 0 inp inn refp refn rpk rvl ib vc agc_detector
-.ic v(vc)=0.5
+* Holds start at their references, because from the operating point they overshoot, and the
+* fast gain-down then takes VC so far that the slow gain-up needs microseconds to return.
+.ic v(vc)=0.5 v(xdet.vpk)=0.8 v(xdet.vvl)=0.4
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(vc)
-tran 1n 8u 0 1n
+tran 1n 7u 0 1n
 let vod = v(inp) - v(inn)
 wrdata detector_loop.txt vod v(vc)
 .endc

@@ -26,6 +26,14 @@ cloadn outn 0 100f
 
 .control
 set num_threads=1
+
+* output common mode at mid range, where the detector sees it
+alter vvc dc = 0.5
+op
+let cm = (v(outp) + v(outn))/2
+echo "common_mode = $&cm"
+destroy
+
 let vcs = vector(23)*0.05
 let npoints = length(vcs)
 let i = 0
