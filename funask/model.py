@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -482,7 +481,7 @@ BENCH_INPUTS = (0.002, 0.02, 0.2)
 
 # the transistor run starts with this much more gain than the model's law asks for, so the loop
 # comes in from one side on its gain-down path
-PRECHARGE_DB = 1.5
+PRECHARGE_DB = 3.0
 
 
 def emit(name, value, source):
@@ -491,7 +490,6 @@ def emit(name, value, source):
 
 
 def bench():
-    started = time.process_time()
     corner = Corner()
     folder = corner.folder
     params = parameters(folder / "blocks", corner)
@@ -517,16 +515,18 @@ def bench():
     worst, index = agreement_db(model_amplitudes, transistor_amplitudes)
     emit("agree_db", worst, f"model against transistors, worst at {BENCH_INPUTS[index] * 1e3:g} mV")
     _, law = law_points(params)
-    emit("gain_max_db", float(law.max()), "model law fitted to the VGA block run, with the fixed-gain stage")
-    emit("gain_min_db", float(law.min()), "model law fitted to the VGA block run, with the fixed-gain stage")
-    print(f"CPU time of this process {time.process_time() - started:.1f} s (ngspice runs are children)")
+    emit("gain_max_db", float(law.max()), "model law from the VGA block run, with the fixed-gain stage")
+    emit("gain_min_db", float(law.min()), "model law from the VGA block run, with the fixed-gain stage")
+    spent = os.times()
+    print(f"CPU time {spent.user + spent.system + spent.children_user + spent.children_system:.1f} s "
+          "with the ngspice runs")
 
 
 # records outside CI
 
 RELEASE_STEPS = ((0.2, 0.02), (0.02, 0.002))
 RELEASE_SETTLE_S = 10e-6
-RELEASE_RUN_S = 200e-6
+RELEASE_RUN_S = 300e-6
 SEARCH_INPUT_V = 0.02
 SEARCH_OFFSETS_V = (-0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03)
 RANGE_INPUTS_V = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3)
