@@ -1,6 +1,9 @@
 * model block run: agc_detector loop current on a slow amplitude ramp, clamps, release and bleed
 vsup vdd 0 {vdd}
-ibias vdd ib dc 10u
+
+* bias through the receiver's own mirror
+ibias vdd ibias dc 10u
+xbias vdd 0 ibias ibvga ibfg ibofs ib ibrec ibcmp bias
 vrefp refp 0 0.8
 vrefn refn 0 0.4
 

@@ -1,6 +1,9 @@
 * model block run: agc_detector closing its own loop, the amplitude following VC as a gain law would
 vsup vdd 0 {vdd}
-ibias vdd ib dc 10u
+
+* bias through the receiver's own mirror
+ibias vdd ibias dc 10u
+xbias vdd 0 ibias ibvga ibfg ibofs ib ibrec ibcmp bias
 vrefp refp 0 0.8
 vrefn refn 0 0.4
 
