@@ -186,6 +186,7 @@ def vga_law(corner, folder):
     table = echoed(text, "law")
     law = fit_law(table[:, 0], table[:, 1], table[:, 2])
     law["common_mode"] = assigned(text, "common_mode")
+    law["vga_common_mode"] = assigned(text, "vga_common_mode")
     return law
 
 
@@ -277,13 +278,16 @@ def hold_rates(t, vpk, vvl):
     return values
 
 
-def detector_turn(corner, folder, common_mode, ramp_turn):
-    """Amplitude at which the detector's own loop settles with a steady carrier.
+def detector_turn(corner, folder, params):
+    """Amplitude at which the detector's own loop settles with a steady carrier from the
+    fixed-gain stage.
 
     A rising ramp reads the turn late, so the loop starts 10 mV below that reading.
     """
+    drive = 10 ** (-params["fixed_gain_db"] / 20)
     deck = corner.deck("model block run: detector loop", block_deck("detector_loop"),
-                       cm=common_mode, start=ramp_turn - 0.01)
+                       vgacm=params["vga_common_mode"], drive=drive,
+                       start=params["ramp_turn"] - 0.01)
     run_ngspice(deck, folder, "detector_loop")
     t, (vod, vc) = measure.read_wrdata(Path(folder) / "detector_loop.txt", 2)
     stop = t[-1]
@@ -358,8 +362,7 @@ def parameters(folder, corner=None):
     params = {"vdd": corner.vdd, "refp": REFP_V, "refn": REFN_V}
     params.update(vga_law(corner, folder / "vga_law"))
     params.update(detector(corner, folder / "detector", params["common_mode"]))
-    params.update(detector_turn(corner, folder / "detector_loop", params["common_mode"],
-                                params["ramp_turn"]))
+    params.update(detector_turn(corner, folder / "detector_loop", params))
     params.update(rectifier(corner, folder / "rectifier"))
     return params
 

@@ -1,4 +1,4 @@
-* model block run: agc_detector closing its own loop, the amplitude following VC as a gain law would
+* model block run: fixed-gain stage and agc_detector closing the detector's loop, the amplitude following VC as a gain law would
 vsup vdd 0 {vdd}
 
 * bias through the receiver's own mirror
@@ -17,14 +17,17 @@ rvlpath rvl_tap rvl 2k
 crpk rpk 0 10f
 crvl rvl 0 10f
 
-* fixed-gain stage output at its own common mode, about 8 kohm a side. The amplitude is {start}
-* at VC = 0.5 V and falls 80 dB a volt above it, so the loop settles at its own turn as it does in
-* the receiver. The caller starts it just below the turn that a rising ramp reads. A steeper law
-* rang for microseconds at fast, 85 C.
-bsigp sigp 0 v={cm} + 0.5*{start}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
-bsign sign 0 v={cm} - 0.5*{start}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
-rsp sigp inp 8k
-rsn sign inn 8k
+* VGA output at its own common mode into the fixed-gain stage, 2 kohm a side. The amplitude at
+* the detector is about {start} at VC = 0.5 V and falls 80 dB a volt above it, so the loop settles
+* at its own turn as it does in the receiver. The caller starts it just below the turn that a
+* rising ramp reads. A steeper law rang for microseconds at fast, 85 C.
+bsigp sigp 0 v={vgacm} + 0.5*{start}*{drive}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+bsign sign 0 v={vgacm} - 0.5*{start}*{drive}*exp(-0.11513*80*(v(vc) - 0.5))*sin(2*pi*20e6*time)
+rsp sigp vgap 2k
+rsn sign vgan 2k
+xw1 vgap 0 cparasitic c=15f
+xw2 vgan 0 cparasitic c=15f
+xfg vdd 0 vgap vgan ibfg inp inn fixed_gain
 
 * wire, rectifier and offset integrator inputs
 cwp inp 0 30f

@@ -31,7 +31,9 @@ set num_threads=1
 alter vvc dc = 0.5
 op
 let cm = (v(outp) + v(outn))/2
+let cmvga = (v(vgap) + v(vgan))/2
 echo "common_mode = $&cm"
+echo "vga_common_mode = $&cmvga"
 destroy
 
 let vcs = vector(23)*0.05
