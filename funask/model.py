@@ -282,12 +282,13 @@ def detector_turn(corner, folder, params):
     """Amplitude at which the detector's own loop settles with a steady carrier from the
     fixed-gain stage.
 
-    A rising ramp reads the turn late, so the loop starts 10 mV below that reading.
+    A rising ramp reads the turn late, by 13 to 15 mV at the corners, so the loop starts 14 mV
+    below that reading.
     """
     drive = 10 ** (-params["fixed_gain_db"] / 20)
     deck = corner.deck("model block run: detector loop", block_deck("detector_loop"),
                        vgacm=params["vga_common_mode"], drive=drive,
-                       start=params["ramp_turn"] - 0.01)
+                       start=params["ramp_turn"] - 0.014)
     run_ngspice(deck, folder, "detector_loop")
     t, (vod, vc) = measure.read_wrdata(Path(folder) / "detector_loop.txt", 2)
     stop = t[-1]
@@ -311,7 +312,7 @@ def detector(corner, folder, common_mode):
     centres, amplitudes = measure.cycle_amplitude(t, vod, 1 / CARRIER_HZ, RAMP_UP[0], RAMP_TOP[1])
     rates = np.interp(centres, t, filtered) * 1e-9 / capacitance
     on_top = (centres >= RAMP_TOP[0]) & (centres <= RAMP_TOP[1])
-    values = loop_rates(2 * (amplitudes[~on_top] - upward_turn), rates[~on_top], rates[on_top])
+    values = loop_rates(2 * (amplitudes - upward_turn), rates, rates[on_top])
     values.update(hold_rates(t, vpk, vvl))
     values.update(ramp_turn=upward_turn, loop_capacitance=capacitance)
     return values

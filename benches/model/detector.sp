@@ -7,20 +7,19 @@ xbias vdd 0 ibias ibvga ibfg ibofs ib ibrec ibcmp bias
 vrefp refp 0 0.8
 vrefn refn 0 0.4
 
-* code-1000 taps of the trim string, as in the detector bench
-rpktop refp rpk_tap 26.05k
-rpkbottom rpk_tap refn 29.95k
-rvltop refp rvl_tap 29.95k
-rvlbottom rvl_tap refn 26.05k
-rpkpath rpk_tap rpk 2k
-rvlpath rvl_tap rvl 2k
+* the trim DAC at code 1000
+vt3 t3 0 {vdd}
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xtrim vdd 0 refp refn t3 t2 t1 t0 rpk rvl trim_dac
 crpk rpk 0 10f
 crvl rvl 0 10f
 
-* fixed-gain stage output at its own common mode, about 8 kohm a side: the amplitude ramps up from 140 to 260 mV at
-* 24 mV/us, slower than the holds bleed, then 400 mV against the clamps, then no carrier
-bsigp sigp 0 v={cm} + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
-bsign sign 0 v={cm} - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.26, 6.3u, 0.26, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
+* fixed-gain stage output at its own common mode, about 8 kohm a side: the amplitude ramps up
+* from 140 to 300 mV at 32 mV/us, then 400 mV against the clamps, then no carrier
+bsigp sigp 0 v={cm} + 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.3, 6.3u, 0.3, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
+bsign sign 0 v={cm} - 0.5*pwl(time, 0, 0.14, 1u, 0.14, 6u, 0.3, 6.3u, 0.3, 6.31u, 0.4, 7.3u, 0.4, 7.31u, 0, 9.5u, 0)*sin(2*pi*20e6*time)
 rsp sigp inp 8k
 rsn sign inn 8k
 

@@ -7,13 +7,12 @@ xbias vdd 0 ibias ibvga ibfg ibofs ib ibrec ibcmp bias
 vrefp refp 0 0.8
 vrefn refn 0 0.4
 
-* code-1000 taps of the trim string, as in the detector bench
-rpktop refp rpk_tap 26.05k
-rpkbottom rpk_tap refn 29.95k
-rvltop refp rvl_tap 29.95k
-rvlbottom rvl_tap refn 26.05k
-rpkpath rpk_tap rpk 2k
-rvlpath rvl_tap rvl 2k
+* the trim DAC at code 1000
+vt3 t3 0 {vdd}
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xtrim vdd 0 refp refn t3 t2 t1 t0 rpk rvl trim_dac
 crpk rpk 0 10f
 crvl rvl 0 10f
 
@@ -45,7 +44,7 @@ xdet vdd 0 inp inn refp refn rpk rvl ib vc agc_detector
 .control
 set num_threads=1
 save v(inp) v(inn) v(vc)
-tran 1n 7u 0 1n
+tran 1n 8u 0 1n
 let vod = v(inp) - v(inn)
 wrdata detector_loop.txt vod v(vc)
 .endc
