@@ -192,3 +192,164 @@ with its gate at its source and its drain at the far rail, in nA:
 
 At fast, 85 C a single short PMOS leaks a tenth of the 25 nA bleed, which is why the charge
 arrays on the holds moved to L = 0.5 um.
+
+Model records
+-------------
+
+The Verilog-A model ``models/funask_rx.va`` is the receiver written as its equations, for runs
+that are too long for the transistors. The VGA's gain in dB is a straight-line law between 23
+points of VC, flat beyond them, and is followed by the fixed-gain stage with a soft limit. Ideal
+peak and valley holds charge within a few nanoseconds, bleed at a constant rate, release fast
+while the DDA error is beyond its fast threshold, and stop charging at their clamps. The DDA
+error is the sum of the two holds less twice the target amplitude, and VC moves with it: in
+proportion near balance, limited at the slow gain-up and gain-down rates, with the fast gain-down
+added beyond the threshold. The target is the amplitude at which the detector's loop turns at
+code 1000, moved by one string unit of the trim DAC (400 mV over 114 units) a code, plus a die's
+loop offset. The rectifier feeds an envelope pole and the TP filter, TP follows a straight line
+with a dead zone near zero amplitude, and the comparator's decision is a state whose own value
+moves its trip point by 10% of the carrier-on envelope step. No event function is used.
+``make model`` compiles it with OpenVAF into ``build/model/``.
+
+``funask/model.py`` gives the model its parameters from block runs of the transistor blocks at
+the corner, through the header and netlist that signoff hands a command bench. The decks are in
+``benches/model/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - VGA law at 23 points from VC = 0 to 1.1 V, fixed-gain stage gain, both output common modes
+     - ``vga_law.sp``: the VGA loaded by the fixed-gain stage, AC at 20 MHz at each point, and an
+       operating point at VC = 0.5 V
+   * - Gain-up, slow gain-down and fast gain-down rates, the proportional gain and the fast
+       threshold
+     - ``detector.sp``: the drawn detector with VC held at 0.5 V, its current on an amplitude
+       ramp from 140 to 300 mV, over the loop capacitance read by an AC run
+   * - Hold bleed (slope over the last 0.5 us), fast release (steepest fall) and clamps
+     - ``detector.sp``: 400 mV against the clamps, then no carrier
+   * - Target amplitude at code 1000
+     - ``detector_loop.sp``: the fixed-gain stage and the drawn detector with the trim DAC at code
+       1000, the amplitude following VC at 80 dB/V, settled as the amplitude bench demands
+   * - TP off level, slope and dead zone, ENV off level and slope, VTH
+     - ``rectifier.sp``: bias, rectifier and comparator from a supply ramp, no carrier, then 150,
+       200 and 250 mV
+
+The attack (3e9 per second), the limit of the fixed-gain stage (0.67 V, 5% compression at 300 mV),
+the ENV pole (3.5 MHz), the TP time constant (0.6 us, the 60 kohm TP resistor on 10 pF) and the
+comparator's time constant (10 ns) are taken from the plan's budgets and the circuits, not from
+block runs.
+
+The block runs give these parameters (model bench at each corner on the tree of commit fd3e669).
+Rates are VC's rates, the current over the loop capacitance, and the proportional gain is VC's
+rate per volt of DDA error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast cold
+     - Fast hot
+   * - Target at code 1000 (mV)
+     - 203.2
+     - 200.0
+     - 196.4
+     - 163.6
+   * - Turn on the rising ramp (mV)
+     - 217.6
+     - 216.1
+     - 209.6
+     - 181.3
+   * - Gain-up / slow gain-down / fast gain-down (mV/us)
+     - -1.06 / 4.9 / 59
+     - -0.65 / 3.8 / 47
+     - -2.20 / 6.5 / 78
+     - -2.60 / 6.1 / 79
+   * - Proportional gain (1/us), fast threshold (mV of DDA error)
+     - 0.37, 85
+     - 0.25, 107
+     - 0.52, 63
+     - 0.43, 97
+   * - Peak / valley bleed (mV/us)
+     - 19 / 27
+     - 12 / 19
+     - 35 / 47
+     - 29 / 45
+   * - Peak / valley release (mV/us)
+     - 238 / 209
+     - 177 / 155
+     - 340 / 298
+     - 395 / 317
+   * - Peak / valley clamp (mV)
+     - 161 / 122
+     - 117 / 157
+     - 184 / 123
+     - 189 / 185
+   * - Loop capacitance (pF)
+     - 9.92
+     - 10.89
+     - 8.94
+     - 8.95
+   * - Fixed-gain stage (dB), output common mode (V)
+     - 12.29, 0.666
+     - 12.56, 0.674
+     - 11.80, 0.682
+     - 11.71, 0.739
+   * - TP slope (V/V), dead zone (mV), TP off (V)
+     - 1.437, 25.7, 0.120
+     - 1.408, 35.9, 0.124
+     - 1.462, 22.2, 0.126
+     - 1.423, 34.0, 0.172
+
+The fast threshold and the turn on the ramp read late, because the ramp moves faster than the DDA
+follows, so the turn of the settled loop is the model's target and the ramp only starts that run.
+
+Model bench
+~~~~~~~~~~~
+
+``signoff sim signoff/funask.toml model --corner CORNER --samples 0`` on the tree of commit
+fd3e669 runs the block runs, then the model and the receiver (extracted detector core) at 2, 20
+and 200 mV. Each receiver run starts from the supply ramp with VC pre-charged 3 dB on the high-gain
+side of the model's law and stops once VC has settled, as in the amplitude bench. agree_db is the
+worst of the three gaps, and the gain range is the model's law with the fixed-gain stage. CPU time
+is the whole ``signoff sim`` process with its children, 23.3 minutes for the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors at 2 / 20 / 200 mV (mV)
+     - agree_db
+     - Gain range (dB)
+     - CPU (s)
+   * - typ_1p20V_27C
+     - 205.4
+     - 204.2 / 204.8 / 204.4
+     - 0.051
+     - 49.8 to -16.9
+     - 370
+   * - slow_1p08V_85C
+     - 201.9 to 202.2
+     - 200.1 / 202.0 / 200.4
+     - 0.077
+     - 49.1 to -7.0
+     - 370
+   * - fast_1p32V_0C
+     - 198.8 to 198.9
+     - 197.5 / 198.4 / 197.7
+     - 0.056
+     - 47.4 to -25.0
+     - 303
+   * - fast_1p32V_85C
+     - 165.3 to 165.4
+     - 164.1 / 164.5 / 164.1
+     - 0.070
+     - 46.3 to -9.5
+     - 359
+
+The model sits 1 to 2 mV above its target, from the fixed-gain stage's soft limit (the fundamental
+of a slightly flattened sine) and the holds' small recharge deficit, and the receiver sits within
+2 mV of the target at every corner.

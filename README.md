@@ -75,7 +75,7 @@ run; a dash is a run whose figure could not be read, and its reason is in the pe
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
 | detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 52.5 | 65.1 | 47.0 | 50.8 | met |
 | cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
-| model_agreement | model.agree_db | at most 0.5 | | | | | not built |
+| model_agreement | model.agree_db | at most 0.5 | | | | | not in CI yet; 0.051 / 0.077 / 0.056 / 0.070 with signoff sim (doc/records.rst) |
 
 The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match,
 detector_offset_sigma met on the extracted layout and the planted layout fault caught by LVS. The
@@ -130,8 +130,9 @@ VC, VPK and VVL over the first 6 us from the supply ramp, at 2 mV, from the same
 ## Set-up
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with its venv module, the klayout Python module in `$PYTHON_EXE` for the kit's device PCells, GNU
-make and `signoff`, the sign-off command installed on the design machines. The Makefile makes its
+with its venv module, the klayout Python module in `$PYTHON_EXE` for the kit's device PCells,
+OpenVAF for the Verilog-A model, GNU make and `signoff`, the sign-off command installed on the
+design machines. The Makefile makes its
 own Python environment (`$TMPDIR/funask-venv`, or `VENV=...`) with numpy, scipy, pytest, gdstk and
 matplotlib on first use, and builds the detector core before any receiver run. signoff runs every
 bench at the four corners of the locked limits and judges each figure against the specification's
@@ -157,6 +158,8 @@ ranges are in `records/funask_records.toml`, which CI never runs. One bench at o
     signoff sim records/funask_records.toml vga_law --corner slow_1p08V_85C
 
 and `make crossings` runs the pattern at 2 and 200 mV and the amplitude at 20 mV at every crossing.
+`make model` compiles the Verilog-A model of the receiver (`make check` does so before signoff
+runs), and `make model-records` runs its records at the typical corner (doc/records.rst).
 
 ## Repository
 
@@ -165,6 +168,7 @@ and `make crossings` runs the pattern at 2 and 200 mV and the amplitude at 20 mV
 | `circuits/` | one leaf block a file, and the top `funask_rx.sp` |
 | `layout/` | the detector core's drawing script and its small drawing kit (`kit.py`) |
 | `benches/` | ngspice decks: pattern, pattern over mismatch, amplitude, attack, noise, stability, detector, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`, `pattern_source.sp`), the loop fragments in `benches/loops/`, and the block benches of the records configuration |
+| `models/` | the Verilog-A model of the receiver, whose parameters come from the block runs in `benches/model/` (`funask/model.py`) |
 | `records/` | the records configuration: crossing corners and block benches, outside CI |
 | `funask/` | gm/ID table generator, measurements (bit decisions, per-cycle amplitude, settling, phase margin), bench post-processing, plots |
 | `tables/` | gm/ID, ft, intrinsic gain and FO4 delay tables at the three corners (generated) |
