@@ -353,3 +353,69 @@ is the whole ``signoff sim`` process with its children, 23.3 minutes for the fou
 The model sits 1 to 2 mV above its target, from the fixed-gain stage's soft limit (the fundamental
 of a slightly flattened sine) and the holds' small recharge deficit, and the receiver sits within
 2 mV of the target at every corner.
+
+Records on the model
+~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` runs ``python3 -m funask.model records`` through ``signoff sim
+records/funask_records.toml model_records --corner typ_1p20V_27C``, which makes the block runs
+and then runs the model alone. The figures below are from that run on the tree of commit 410d998
+(3.0 CPU minutes), and the command writes them to ``model_records.txt`` in its run folder.
+
+After a 20 dB downward step the loop is 20 dB short of gain and only the slow gain-up restores
+it. DATA is counted correct again from the moment it goes high for the last time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - DATA correct again (us)
+     - Within 1 dB of the level before the step (us)
+   * - 200 to 20 mV
+     - 134.4
+     - 169.0
+   * - 20 to 2 mV
+     - 106.2
+     - 183.7
+
+The code search applies a 20 mV tone with a loop offset added to the target, reads TP with the
+carrier on and off at all sixteen codes, and takes the code whose difference is nearest the TP
+level for target. That level, 250.3 mV, is TP's slope times 200 mV less its dead zone, from the
+rectifier block run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop offset (mV)
+     - Code picked
+     - Amplitude left (mV)
+   * - -30
+     - 0001
+     - 199.81
+   * - -20
+     - 0100
+     - 199.36
+   * - -10
+     - 0111
+     - 198.81
+   * - 0
+     - 1010
+     - 198.26
+   * - +10
+     - 1101
+     - 197.74
+   * - +20
+     - 1111
+     - 200.71
+   * - +30
+     - 1111
+     - 210.95
+
+Every offset up to +20 mV is trimmed to within 2.3 mV. At +30 mV the search runs out of codes and
+leaves 11 mV, because the untrimmed model already sits 3.2 mV above 200 mV at typical and the
+trim can take off only 24.5 mV. The residuals lean low by about 1 mV, since the model's TP reads
+its filtered rectified output, which the soft limit of the fixed-gain stage lifts a little against
+the straight line fitted to the block run.
+
+From 1 to 300 mV (1, 2, 5, 10, 20, 50, 100, 200 and 300 mV) the model settles at code 1000 to
+205.4 mV within 0.3 mV, +0.23 dB, with VC from 0.086 to 0.679 V. No record failed in this run.

@@ -108,6 +108,8 @@ module funask_rx(INP, INN, TRIM3, TRIM2, TRIM1, TRIM0, OUT, VC, PK, VL, ENV, TP,
         V(OUT) <+ vod;
 
         // peak and valley holds: attack, clamp, bleed and fast release
+        // Each state is a node voltage on a 1 pF scale, so that its current stays far above
+        // ngspice's current tolerance and the node can take an .ic.
         pk = V(PK);
         vl = V(VL);
         error = pk + vl - 2 * target;
@@ -122,6 +124,7 @@ module funask_rx(INP, INN, TRIM3, TRIM2, TRIM1, TRIM0, OUT, VC, PK, VL, ENV, TP,
         // DDA into VC: proportional near balance, limited at the slow rates, fast down
         vc_rate = `smin(`smax(band * error, up_rate, 0.2 * up_rate), down_rate, 0.2 * down_rate)
                 + fast_rate * fast;
+        // VC stays between the rails
         vc_rate = vc_rate * (vc_rate > 0 ? `sigmoid((vdd - vc) / 0.01) : `sigmoid(vc / 0.01));
         I(VC) <+ 1e-12 * (ddt(vc) - vc_rate);
 
