@@ -413,9 +413,9 @@ rectifier block run.
 
 Every offset up to +20 mV is trimmed to within 2.3 mV. At +30 mV the search runs out of codes and
 leaves 11 mV, because the untrimmed model already sits 3.2 mV above 200 mV at typical and the
-trim can take off only 24.5 mV. The residuals lean low by about 1 mV, since the model's TP reads
-its filtered rectified output, which the soft limit of the fixed-gain stage lifts a little against
-the straight line fitted to the block run.
+trim can take off only 24.5 mV. The residuals lean low by about 1 mV. We have not yet traced
+this, and the model's TP (its filtered rectified output through the straight line of the block
+run) is the first place to look.
 
 From 1 to 300 mV (1, 2, 5, 10, 20, 50, 100, 200 and 300 mV) the model settles at code 1000 to
 205.4 mV within 0.3 mV, +0.23 dB, with VC from 0.086 to 0.679 V. No record failed in this run.
