@@ -35,5 +35,10 @@ setplot noise1
 print all > contributors.txt
 let input_nv = inoise_spectrum*1e9
 echo "input_nv = $&input_nv"
+
+* input-referred spectrum for the datasheet, swept after the figure so that the figure stays the same
+noise v(xrx.outp,xrx.outn) vsigp dec 10 100k 1g
+setplot noise2
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end
