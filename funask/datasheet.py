@@ -1,0 +1,258 @@
+"""Electrical characteristics for the datasheet, from the spec/values.csv of signoff runs."""
+
+import argparse
+import csv
+import itertools
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# parameters of a row's `at`, as the table shows them: (label, scale, unit)
+CONDITIONS = {"vin": ("input", 1e3, "mV"), "vdd": ("supply", 1.0, "V"), "temp": ("", 1.0, "C")}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+@dataclass
+class Figure:
+    row: str
+    corner: str
+    conditions: dict
+    value: float
+    unit: str
+    netlist: str
+    run: int
+
+
+@dataclass
+class Line:
+    about: str
+    condition: str
+    unit: str
+    limit: str
+    bench: str
+    typical: str = "not yet measured"
+    low: str = ""
+    high: str = ""
+    runs: list = field(default_factory=list)
+    status: str = ""
+
+
+def parse_where(where):
+    """`CORNER name=value ...` as values.csv writes it; values that are not numbers stay text."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DatasheetError(f"no corner in {where!r}")
+    conditions = {}
+    for word in words[1:]:
+        name, separator, value = word.partition("=")
+        if not separator or not name or not value:
+            raise DatasheetError(f"unreadable condition {word!r} in {where!r}")
+        try:
+            conditions[name] = float(value)
+        except ValueError:
+            conditions[name] = value
+    return words[0], conditions
+
+
+def read_values(path, run=0):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    figures = []
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != HEADER:
+            raise DatasheetError(f"{path}: header is not {','.join(HEADER)}")
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != len(HEADER):
+                raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
+            row, where, value, unit, netlist = fields
+            try:
+                value = float(value)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: value {value!r} is not a number") from None
+            if not math.isfinite(value) or not row:
+                raise DatasheetError(f"{path}:{number}: no row name or a value that is not finite")
+            corner, conditions = parse_where(where)
+            figures.append(Figure(row, corner, conditions, value, unit, netlist, run))
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def read_limits(path, root=Path(".")):
+    """Corners and rows of a configuration or limits file and of the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    corners, rows = [], []
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_rows = read_limits(Path(root) / include, root)
+        corners += more_corners
+        rows += more_rows
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    rows += config.get("spec", [])
+    if not corners or not rows:
+        raise DatasheetError(f"{path}: no corners or no spec rows")
+    return corners, rows
+
+
+def read_pending(path):
+    """Status word of each open row (`unmet`, `not built`), keyed by the row's name."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    status = {}
+    for line in path.read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            status[parts[2]] = reason.strip().split(":")[0]
+    return status
+
+
+def condition_sets(row):
+    """Every combination of the row's `at` values, as dicts; one empty dict for a row without."""
+    at = row.get("at", {})
+    names = sorted(at)
+    values = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return [dict(zip(names, combination)) for combination in itertools.product(*values)]
+
+
+def matches(figure, conditions):
+    if set(figure.conditions) != set(conditions):
+        return False
+    return all(isinstance(figure.conditions[name], float)
+               and math.isclose(figure.conditions[name], float(value), rel_tol=1e-9)
+               for name, value in conditions.items())
+
+
+def condition_text(conditions):
+    words = []
+    for name, value in conditions.items():
+        label, scale, unit = CONDITIONS.get(name, (name, 1.0, ""))
+        words.append(" ".join(part for part in (label, f"{value * scale:g}", unit) if part))
+    return ", ".join(words)
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    raise DatasheetError(f"row {row['name']} has no limit")
+
+
+def number(value):
+    return f"{value:.3g}"
+
+
+def characteristics(figures, corners, rows, pending):
+    """One line a row and `at` combination: least, typical and greatest over the row's corners."""
+    known = {row["name"] for row in rows}
+    for figure in figures:
+        if figure.corner not in corners:
+            raise DatasheetError(f"row {figure.row}: corner {figure.corner} is not in the limits")
+
+    seen = set()
+    for figure in figures:
+        key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())))
+        if figure.row in known and key in seen:
+            raise DatasheetError(f"row {figure.row} has two figures at {figure.corner} {figure.conditions}")
+        seen.add(key)
+
+    typical = corners[0]
+    lines = []
+    for row in rows:
+        if row.get("samples"):
+            row_corners = row.get("corners", [typical])
+        else:
+            row_corners = row.get("corners", corners)
+        about = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        for conditions in condition_sets(row):
+            line = Line(about, condition_text(conditions), row.get("unit", ""), limit_text(row),
+                        row["figure"].split(".")[0])
+            found = {figure.corner: figure for figure in figures
+                     if figure.row == row["name"] and figure.corner in row_corners
+                     and matches(figure, conditions)}
+            if found:
+                line.runs = sorted({figure.run for figure in found.values()})
+                if typical in found:
+                    line.typical = number(found[typical].value)
+                else:
+                    line.typical = "not run"
+                if len(row_corners) > 1:
+                    low = min(found.values(), key=lambda figure: figure.value)
+                    high = max(found.values(), key=lambda figure: figure.value)
+                    line.low = f"{number(low.value)} ({low.corner})"
+                    line.high = f"{number(high.value)} ({high.corner})"
+            missing = [corner for corner in row_corners if corner not in found]
+            notes = []
+            if row["name"] in pending:
+                notes.append(pending[row["name"]])
+            if found and missing:
+                notes.append("not run at " + ", ".join(missing))
+            line.status = ", ".join(notes)
+            lines.append(line)
+    return lines
+
+
+def rst_table(lines, labels):
+    heading = ["Characteristic", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Bench", "Run",
+               "Status"]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [heading] + [
+            [line.about, line.condition, line.low, line.typical, line.high, line.limit, line.unit,
+             line.bench, ", ".join(str(run + 1) for run in line.runs), line.status]
+            for line in lines]:
+        out.append(f"   * - {cells[0]}")
+        out.extend(f"     - {cell}" if cell else "     -" for cell in cells[1:])
+    out.append("")
+    out.append("Runs:")
+    out.append("")
+    for index, label in enumerate(labels, 1):
+        out.append(f"{index}. {label}")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m funask.datasheet")
+    parser.add_argument("--values", nargs=2, action="append", required=True, metavar=("CSV", "RUN"),
+                        help="a spec/values.csv and the run that made it, in words")
+    parser.add_argument("--config", type=Path, default=Path("signoff/funask.toml"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--output", type=Path, default=Path("doc/characteristics.rst"))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = []
+        for run, (path, _) in enumerate(arguments.values):
+            figures += read_values(path, run)
+        corners, rows = read_limits(arguments.config)
+        lines = characteristics(figures, corners, rows, read_pending(arguments.pending))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    labels = [label for _, label in arguments.values]
+    text = (".. Generated by funask/datasheet.py from spec/values.csv of the runs listed below the\n"
+            "   table. Regenerate it rather than editing it.\n\n" + rst_table(lines, labels))
+    arguments.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

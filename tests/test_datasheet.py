@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import pytest
+
+from funask import datasheet
+
+CASES = Path(__file__).parent / "cases"
+TESTS = CASES.parent
+
+
+def lines_of(*paths, config=CASES / "datasheet_limits.toml"):
+    figures = []
+    for run, path in enumerate(paths):
+        figures += datasheet.read_values(path, run)
+    corners, rows = datasheet.read_limits(config, TESTS)
+    return datasheet.characteristics(figures, corners, rows,
+                                     datasheet.read_pending(CASES / "datasheet_pending"))
+
+
+def test_least_and_greatest_in_both_orders():
+    lines = lines_of(CASES / "datasheet_values.csv")
+    small, large = lines[0], lines[1]
+    assert small.condition == "input 2 mV"
+    assert (small.low, small.typical, small.high) == (
+        "-1.72 (fast_1p32V_85C)", "0.18", "0.18 (typ_1p20V_27C)")
+    assert large.condition == "input 200 mV"
+    assert (large.low, large.typical, large.high) == (
+        "-0.4 (typ_1p20V_27C)", "-0.4", "1.2 (fast_1p32V_85C)")
+    assert small.limit == "-1.5 to 1.5" and small.unit == "dB" and small.bench == "amplitude"
+
+
+def test_conditions_outside_the_row_are_left_out():
+    lines = lines_of(CASES / "datasheet_values.csv")
+    assert [line.condition for line in lines[:2]] == ["input 2 mV", "input 200 mV"]
+    current = lines[3]
+    assert current.typical == "1.05" and current.low == current.high == ""
+    assert current.limit == "at most 1.2"
+
+
+def test_missing_corner_pending_and_unmeasured_rows():
+    lines = lines_of(CASES / "datasheet_values.csv")
+    settle, noise = lines[2], lines[4]
+    assert settle.high == "6.58 (slow_1p08V_85C)" and settle.low == "3.78 (fast_1p32V_0C)"
+    assert settle.status == "unmet, not run at fast_1p32V_85C"
+    assert noise.typical == "not yet measured" and noise.low == "" and noise.status == "not built"
+
+
+def test_included_limits_and_own_rows():
+    lines = lines_of(CASES / "datasheet_values.csv", config=CASES / "datasheet_config.toml")
+    assert len(lines) == 6
+    assert lines[-1].about.startswith("Zero bit errors") and lines[-1].typical == "not yet measured"
+
+
+def test_table_names_each_run(tmp_path):
+    output = tmp_path / "characteristics.rst"
+    status = datasheet.main(["--values", str(CASES / "datasheet_values.csv"), "CI run at commit X",
+                             "--config", str(CASES / "datasheet_limits.toml"),
+                             "--pending", str(CASES / "datasheet_pending"), "--output", str(output)])
+    text = output.read_text()
+    assert status == 0
+    assert "funask/datasheet.py" in text.splitlines()[0]
+    assert "1. CI run at commit X" in text
+    assert "     - -1.72 (fast_1p32V_85C)" in text
+
+
+def test_same_figure_from_two_runs_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        lines_of(CASES / "datasheet_values.csv", CASES / "datasheet_values.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value,unit\namplitude,typ_1p20V_27C,0.1,dB\n",
+    "row,where,value,unit,netlist\namplitude,typ_1p20V_27C,0.1,dB\n",
+    "row,where,value,unit,netlist\namplitude,,0.1,dB,schematic\n",
+    "row,where,value,unit,netlist\namplitude,typ_1p20V_27C vin,0.1,dB,schematic\n",
+    "row,where,value,unit,netlist\namplitude,typ_1p20V_27C,inf,dB,schematic\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / "datasheet_garbled.csv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / "no_such_values.csv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(CASES / "no_such_limits.toml")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pending(CASES / "no_such_pending")
+    output = tmp_path / "characteristics.rst"
+    assert datasheet.main(["--values", str(CASES / "datasheet_garbled.csv"), "run",
+                           "--config", str(CASES / "datasheet_limits.toml"),
+                           "--pending", str(CASES / "datasheet_pending"),
+                           "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_unknown_corner_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\namplitude,slow_1p08V_0C vin=0.002,0.1,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        lines_of(path)
