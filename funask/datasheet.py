@@ -28,6 +28,7 @@ class Figure:
     unit: str
     netlist: str
     run: int
+    statistic: str = ""
 
 
 @dataclass
@@ -45,8 +46,10 @@ class Line:
 
 
 def parse_where(where):
-    """`CORNER name=value ...` as values.csv writes it; values that are not numbers stay text."""
-    words = where.split()
+    """`CORNER name=value ..., statistic` as values.csv writes it; returns the corner, the
+    conditions (numbers where they read as one) and the statistic of a mismatch row, or ""."""
+    place, _, statistic = where.partition(",")
+    words = place.split()
     if not words or "=" in words[0]:
         raise DatasheetError(f"no corner in {where!r}")
     conditions = {}
@@ -58,7 +61,7 @@ def parse_where(where):
             conditions[name] = float(value)
         except ValueError:
             conditions[name] = value
-    return words[0], conditions
+    return words[0], conditions, statistic.strip()
 
 
 def read_values(path, run=0):
@@ -80,8 +83,8 @@ def read_values(path, run=0):
                 raise DatasheetError(f"{path}:{number}: value {value!r} is not a number") from None
             if not math.isfinite(value) or not row:
                 raise DatasheetError(f"{path}:{number}: no row name or a value that is not finite")
-            corner, conditions = parse_where(where)
-            figures.append(Figure(row, corner, conditions, value, unit, netlist, run))
+            corner, conditions, statistic = parse_where(where)
+            figures.append(Figure(row, corner, conditions, value, unit, netlist, run, statistic))
     if not figures:
         raise DatasheetError(f"{path}: no figures")
     return figures
@@ -162,19 +165,32 @@ def number(value):
     return f"{value:.3g}"
 
 
+def typical_text(row, values):
+    """The typical corner's figure, or its worst where a run printed several against one limit."""
+    if not values:
+        return "not run"
+    if len(values) == 1:
+        return number(values[0])
+    if row.get("min") is None:
+        return number(max(values))
+    if row.get("max") is None:
+        return number(min(values))
+    return f"{number(min(values))} to {number(max(values))}"
+
+
 def characteristics(figures, corners, rows, pending):
     """One line a row and `at` combination: least, typical and greatest over the row's corners."""
-    known = {row["name"] for row in rows}
     for figure in figures:
         if figure.corner not in corners:
             raise DatasheetError(f"row {figure.row}: corner {figure.corner} is not in the limits")
 
-    seen = set()
+    # a bench may print a figure more than once in a run (one a loop), but two runs must not overlap
+    runs = {}
     for figure in figures:
-        key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())))
-        if figure.row in known and key in seen:
-            raise DatasheetError(f"row {figure.row} has two figures at {figure.corner} {figure.conditions}")
-        seen.add(key)
+        key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())), figure.statistic)
+        if runs.setdefault(key, figure.run) != figure.run:
+            raise DatasheetError(f"row {figure.row} has figures from two runs at {figure.corner} "
+                                 f"{figure.conditions}")
 
     typical = corners[0]
     lines = []
@@ -187,21 +203,25 @@ def characteristics(figures, corners, rows, pending):
         for conditions in condition_sets(row):
             line = Line(about, condition_text(conditions), row.get("unit", ""), limit_text(row),
                         row["figure"].split(".")[0])
-            found = {figure.corner: figure for figure in figures
+            found = [figure for figure in figures
                      if figure.row == row["name"] and figure.corner in row_corners
-                     and matches(figure, conditions)}
+                     and matches(figure, conditions)]
             if found:
-                line.runs = sorted({figure.run for figure in found.values()})
-                if typical in found:
-                    line.typical = number(found[typical].value)
-                else:
-                    line.typical = "not run"
+                statistics = sorted({figure.statistic for figure in found} - {""})
+                if statistics:
+                    line.condition = ", ".join(filter(None, [line.condition] + statistics))
+                line.runs = sorted({figure.run for figure in found})
+                line.typical = typical_text(row, [figure.value for figure in found
+                                                  if figure.corner == typical])
                 if len(row_corners) > 1:
-                    low = min(found.values(), key=lambda figure: figure.value)
-                    high = max(found.values(), key=lambda figure: figure.value)
+                    low = min(found, key=lambda figure: figure.value)
+                    high = max(found, key=lambda figure: figure.value)
                     line.low = f"{number(low.value)} ({low.corner})"
                     line.high = f"{number(high.value)} ({high.corner})"
-            missing = [corner for corner in row_corners if corner not in found]
+            elif pending.get(row["name"]) != "not built":
+                line.typical = "not in these runs"
+            present = {figure.corner for figure in found}
+            missing = [corner for corner in row_corners if corner not in present]
             notes = []
             if row["name"] in pending:
                 notes.append(pending[row["name"]])

@@ -47,8 +47,8 @@ def test_missing_corner_pending_and_unmeasured_rows():
 
 def test_included_limits_and_own_rows():
     lines = lines_of(CASES / "datasheet_values.csv", config=CASES / "datasheet_config.toml")
-    assert len(lines) == 6
-    assert lines[-1].about.startswith("Zero bit errors") and lines[-1].typical == "not yet measured"
+    assert len(lines) == 7
+    assert lines[-1].about.startswith("Loop amplitude error") and lines[-1].typical == "not in these runs"
 
 
 def test_table_names_each_run(tmp_path):
@@ -61,6 +61,20 @@ def test_table_names_each_run(tmp_path):
     assert "funask/datasheet.py" in text.splitlines()[0]
     assert "1. CI run at commit X" in text
     assert "     - -1.72 (fast_1p32V_85C)" in text
+
+
+def test_repeated_figures_of_one_run(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "loop_margin,typ_1p20V_27C,88.7,deg,schematic\n"
+                    "loop_margin,typ_1p20V_27C,52.5,deg,schematic\n"
+                    "loop_margin,typ_1p20V_27C,59.1,deg,schematic\n"
+                    "loop_margin,fast_1p32V_0C,47.0,deg,schematic\n"
+                    "loop_margin,fast_1p32V_0C,91.2,deg,schematic\n")
+    margin = lines_of(path)[5]
+    assert margin.typical == "52.5"
+    assert margin.low == "47 (fast_1p32V_0C)" and margin.high == "91.2 (fast_1p32V_0C)"
+    assert margin.status == "not run at slow_1p08V_85C, fast_1p32V_85C"
 
 
 def test_same_figure_from_two_runs_fails():
@@ -106,3 +120,19 @@ def test_unknown_corner_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\namplitude,slow_1p08V_0C vin=0.002,0.1,dB,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         lines_of(path)
+
+
+@pytest.mark.parametrize("row, text", [
+    ({"max": 5}, "3"), ({"min": 45}, "1"), ({"min": -1.5, "max": 1.5}, "1 to 3")])
+def test_typical_worst_follows_the_limit(row, text):
+    assert datasheet.typical_text(row, [2.0, 3.0, 1.0]) == text
+    assert datasheet.typical_text(row, [1.0, 3.0, 2.0]) == text
+
+
+def test_mismatch_statistic_goes_into_the_condition():
+    lines = lines_of(CASES / "datasheet_values.csv", CASES / "datasheet_sigma.csv",
+                     config=CASES / "datasheet_config.toml")
+    mismatch = lines[-1]
+    assert mismatch.condition == "input 20 mV, sigma of 20 samples"
+    assert mismatch.typical == "3.71" and mismatch.low == mismatch.high == ""
+    assert mismatch.runs == [1]

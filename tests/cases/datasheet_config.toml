@@ -1,11 +1,11 @@
 include = "cases/datasheet_limits.toml"
 
 [[spec]]
-name = "decode_mismatch"
-about = "Zero bit errors at 2 mV over mismatch"
-figure = "pattern_mismatch.bit_errors"
-max = 0
-unit = "bits"
-at = {vin = 0.002}
-samples = 8
-corners = ["typ_1p20V_27C"]
+name = "loop_error_sigma"
+about = "Loop amplitude error before trim, over mismatch"
+figure = "amplitude.error_mv"
+max = 8
+unit = "mV"
+at = {vin = 0.02}
+samples = 20
+statistic = "sigma"

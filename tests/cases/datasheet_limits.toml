@@ -53,3 +53,10 @@ about = "Input-referred noise at 20 MHz"
 figure = "noise.input_nv"
 max = 10
 unit = "nV/rtHz"
+
+[[spec]]
+name = "loop_margin"
+about = "Phase margin of every loop"
+figure = "stability.margin_deg"
+min = 45
+unit = "deg"
