@@ -2,7 +2,7 @@ CONFIG := signoff/funask.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: all check pattern test signoff tables noise crossings clean layout
+.PHONY: all check pattern test signoff tables noise crossings clean layout plots characteristics
 
 all: test
 
@@ -59,6 +59,37 @@ crossings: layout
 		--out build/records/crossings_pattern | tee build/crossings_pattern.log
 	signoff sim $(RECORDS) amplitude --corner $(CROSSINGS) --at vin=0.02 --samples 0 -j $(JOBS) \
 		--out build/records/crossings_amplitude | tee build/crossings_amplitude.log
+
+# datasheet curves, outside CI: the runs go into build/plots and the pictures into doc/
+PLOTS := build/plots
+CORNERS := typ_1p20V_27C,slow_1p08V_85C,fast_1p32V_0C,fast_1p32V_85C
+TREE = $(shell git describe --always --dirty --abbrev=7)
+
+plots: layout
+	signoff sim $(RECORDS) vga_law --corner $(CORNERS) --samples 0 -j 2 --out $(PLOTS)/vga_law
+	signoff sim $(CONFIG) noise --corner $(CORNERS) --samples 0 -j 2 --out $(PLOTS)/noise
+	signoff sim $(RECORDS) rectifier_levels --corner $(TYPICAL) --at amp=0.03,0.08,0.16,0.24 --samples 0 -j 2 \
+		--out $(PLOTS)/rectifier
+	signoff sim $(CONFIG) attack --corner $(TYPICAL) --samples 0 --out $(PLOTS)/attack
+	signoff sim $(CONFIG) pattern --corner $(TYPICAL) --at vin=0.002,0.2 --samples 0 -j 2 --out $(PLOTS)/pattern
+	$(PYTHON) layout/agc_detector.py plot
+	$(PYTHON) -m funask.plots gain_law doc/gain_law.png $(PLOTS)/vga_law/spec/vga_law/* --label "tree $(TREE)"
+	$(PYTHON) -m funask.plots noise doc/noise.png $(PLOTS)/noise/spec/noise/* --label "tree $(TREE)"
+	$(PYTHON) -m funask.plots tp_level doc/tp_level.png $(PLOTS)/rectifier/spec/rectifier_levels/* \
+		--label "typical, tree $(TREE)"
+	$(PYTHON) -m funask.plots attack doc/attack_typical.png $(PLOTS)/attack/spec/attack/$(TYPICAL) \
+		--label "typical, tree $(TREE)"
+	$(PYTHON) -m funask.plots startup doc/startup_2mv.png $(PLOTS)/attack/spec/attack/$(TYPICAL) \
+		--label "typical, tree $(TREE)"
+	$(PYTHON) -m funask.plots pattern doc/pattern_typical.png $(PLOTS)/pattern/spec/pattern/$(TYPICAL)_vin_* \
+		--label "typical, tree $(TREE)"
+
+# characteristics table of the datasheet from a whole signoff run of the receiver
+VALUES ?= build/signoff/funask/spec/values.csv
+RUN ?= signoff run signoff/funask.toml on the tree of commit $(TREE)
+
+characteristics: $(VENV)/installed
+	$(PYTHON) -m funask.datasheet --values $(VALUES) "$(RUN)" --output doc/characteristics.rst
 
 clean:
 	rm -rf build
