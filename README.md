@@ -104,10 +104,10 @@ same CI run:
 | fast hot | 0.221 V | 0.803 V | 0.363 V |
 
 The attack bench at typical (output amplitude, and the held values with VC, against time), drawn by
-`python3 -m funask.plots` from the attack run of a CI run with the pattern bench at 3 ns, whose attack deck
-and circuits are those of b59fe55 (it read the same attack figures). After each 20 dB step the
-valley hold saw-tooths for about 3 us before the loop settles; the held level and the clamps are
-open (pending held_level):
+`make plots` from a `signoff sim` attack run at typical on the tree of commit 8a13861, whose circuits
+and benches are those of b59fe55 (it read the same attack figures as CI, 4.98 us to settle). After
+each 20 dB step the valley hold saw-tooths for about 3 us before the loop settles. The held level
+and the clamps are open (pending held_level):
 
 ![attack](doc/attack_typical.png)
 
@@ -150,8 +150,11 @@ row detector_offset_sigma. This is what CI (`.ci/run`) calls:
 
     make check
 
-The gm/ID tables are remade by `make tables`. `python3 -m funask.plots` draws the attack and
-start-up plots from an attack run's folder. Block sweeps and the crossings of the specification's
+The gm/ID tables are remade by `make tables`. The datasheet is `doc/datasheet.rst`. `make plots`
+runs the benches behind its curves into `build/plots/` and draws them into `doc/` with
+`funask/plots.py`, and `make characteristics` remakes its table of characteristics
+(`doc/characteristics.rst`) from the `spec/values.csv` of a whole `signoff run` of the receiver.
+Block sweeps and the crossings of the specification's
 ranges are in `records/funask_records.toml`, which CI never runs. One bench at one corner runs as
 
     signoff sim records/funask_records.toml vga_law --corner slow_1p08V_85C
@@ -170,4 +173,4 @@ and `make crossings` runs the pattern at 2 and 200 mV and the amplitude at 20 mV
 | `tables/` | gm/ID, ft, intrinsic gain and FO4 delay tables at the three corners (generated) |
 | `tests/` | pytest cases, inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, both configurations and the pending list |
-| `doc/` | design review, design failures, plots |
+| `doc/` | datasheet and its characteristics table, design review, design failures, plots |
