@@ -162,13 +162,13 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def typical_text(row, values):
     """The typical corner's figure, or its worst where a run printed several against one limit."""
     if not values:
-        return "not run"
+        return "no figure"
     if len(values) == 1:
         return number(values[0])
     if row.get("min") is None:
@@ -226,7 +226,7 @@ def characteristics(figures, corners, rows, pending):
             if row["name"] in pending:
                 notes.append(pending[row["name"]])
             if found and missing:
-                notes.append("not run at " + ", ".join(missing))
+                notes.append("no figure at " + ", ".join(missing))
             line.status = ", ".join(notes)
             lines.append(line)
     return lines

@@ -41,7 +41,7 @@ def test_missing_corner_pending_and_unmeasured_rows():
     lines = lines_of(CASES / "datasheet_values.csv")
     settle, noise = lines[2], lines[4]
     assert settle.high == "6.58 (slow_1p08V_85C)" and settle.low == "3.78 (fast_1p32V_0C)"
-    assert settle.status == "unmet, not run at fast_1p32V_85C"
+    assert settle.status == "unmet, no figure at fast_1p32V_85C"
     assert noise.typical == "not yet measured" and noise.low == "" and noise.status == "not built"
 
 
@@ -74,7 +74,7 @@ def test_repeated_figures_of_one_run(tmp_path):
     margin = lines_of(path)[5]
     assert margin.typical == "52.5"
     assert margin.low == "47 (fast_1p32V_0C)" and margin.high == "91.2 (fast_1p32V_0C)"
-    assert margin.status == "not run at slow_1p08V_85C, fast_1p32V_85C"
+    assert margin.status == "no figure at slow_1p08V_85C, fast_1p32V_85C"
 
 
 def test_same_figure_from_two_runs_fails():
