@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FuncFormatter, NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 from funask import measure  # noqa: E402
@@ -134,6 +135,11 @@ def noise_spectrum(folders, output, label):
         axes.loglog(frequency / 1e6, input_noise * 1e9, label=corner_of(folder))
     axes.axvline(20, color="grey", lw=0.5, ls=":")
     axes.axhline(10, color="grey", lw=0.5, ls=":")
+    plain = FuncFormatter(lambda value, _: f"{value:g}")
+    axes.xaxis.set_major_formatter(plain)
+    axes.yaxis.set_major_formatter(plain)
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_yticks([5, 6, 8, 10, 20, 30, 50])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
     axes.legend(fontsize=8)
