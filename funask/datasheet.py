@@ -184,14 +184,22 @@ def characteristics(figures, corners, rows, pending):
         if figure.corner not in corners:
             raise DatasheetError(f"row {figure.row}: corner {figure.corner} is not in the limits")
 
-    # a bench may print a figure more than once in a run (one a loop), but two runs must not overlap
-    runs = {}
+    # A bench may print a figure more than once in a run (one a loop). Where two runs overlap, as a
+    # mismatch run overlaps the nominal run of the same bench, the later run must repeat the figures.
+    first = {}
+    kept = []
     for figure in figures:
         key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())), figure.statistic)
-        if runs.setdefault(key, figure.run) != figure.run:
-            raise DatasheetError(f"row {figure.row} has figures from two runs at {figure.corner} "
-                                 f"{figure.conditions}")
+        run, values = first.setdefault(key, (figure.run, []))
+        if run == figure.run:
+            values.append(figure.value)
+            kept.append(figure)
+        elif not any(math.isclose(figure.value, value, rel_tol=1e-6, abs_tol=1e-12) for value in values):
+            raise DatasheetError(f"row {figure.row} reads {figure.value:g} in run {figure.run + 1} but "
+                                 f"{values} in run {run + 1} at {figure.corner} {figure.conditions}")
+    figures = kept
 
+    # the limits list the typical corner first
     typical = corners[0]
     lines = []
     for row in rows:

@@ -77,9 +77,13 @@ def test_repeated_figures_of_one_run(tmp_path):
     assert margin.status == "no figure at slow_1p08V_85C, fast_1p32V_85C"
 
 
-def test_same_figure_from_two_runs_fails():
+def test_two_runs_must_agree_where_they_overlap(tmp_path):
+    lines = lines_of(CASES / "datasheet_values.csv", CASES / "datasheet_values.csv")
+    assert lines[0].runs == [0] and lines[0].low == "-1.72 (fast_1p32V_85C)"
+    other = tmp_path / "values.csv"
+    other.write_text("row,where,value,unit,netlist\namplitude,slow_1p08V_85C vin=0.2,0.31,dB,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
-        lines_of(CASES / "datasheet_values.csv", CASES / "datasheet_values.csv")
+        lines_of(CASES / "datasheet_values.csv", other)
 
 
 @pytest.mark.parametrize("text", [

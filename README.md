@@ -154,8 +154,8 @@ The gm/ID tables are remade by `make tables`. The datasheet is `doc/datasheet.rs
 runs the benches behind its curves into `build/plots/` and draws them into `doc/` with
 `funask/plots.py`, and `make characteristics` remakes its table of characteristics
 (`doc/characteristics.rst`) from the `spec/values.csv` of a whole `signoff run` of the receiver.
-Block sweeps and the crossings of the specification's
-ranges are in `records/funask_records.toml`, which CI never runs. One bench at one corner runs as
+Block sweeps and the crossings of the specification's ranges are in `records/funask_records.toml`,
+which CI never runs. One bench at one corner runs as
 
     signoff sim records/funask_records.toml vga_law --corner slow_1p08V_85C
 
