@@ -109,7 +109,10 @@ def pattern(folders, output, label):
     figure, axes = plt.subplots(3, len(folders), sharex=True, figsize=SIZE, squeeze=False)
     for column, folder in enumerate(folders):
         folder = Path(folder)
-        vin = float(re.search(r"_vin_([\d.]+)$", folder.name)[1])
+        match = re.search(r"_vin_([\d.]+)$", folder.name)
+        if not match:
+            raise measure.MeasurementError(f"{folder}: no input level in the run folder's name")
+        vin = float(match[1])
         t, (data, envelope, _, env, vth) = measure.read_wrdata(folder / "pattern.txt", 5)
         t = t * 1e6
         axes[0, column].plot(t, envelope * vin * 1e3, lw=0.8)

@@ -69,3 +69,10 @@ def test_tp_level_draws(tmp_path):
     output = tmp_path / "tp.png"
     plots.tp_level([rectifier_folder(tmp_path)], output, "test")
     assert output.stat().st_size > 1000
+
+
+def test_pattern_needs_the_input_level_in_the_folder_name(tmp_path):
+    folder = tmp_path / "typ_1p20V_27C"
+    folder.mkdir()
+    with pytest.raises(measure.MeasurementError):
+        plots.pattern([folder], tmp_path / "pattern.png", "test")
