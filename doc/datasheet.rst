@@ -144,10 +144,11 @@ the typical corner. Where a bench prints one figure a loop (the phase margins), 
 of them and Min and Max span them all. Status gives the row's word in the pending list where the
 row stands there, and any corner that the runs did not reach.
 
-The runs below are ``signoff sim`` runs of single benches without mismatch samples, made on the
-tree of commit 8a13861. Its circuits and benches are those of commit b59fe55, whose clean-clone CI
-run the README reports, except that the noise runs used the noise bench of commit ef03e8d, which
-adds a spectrum sweep after the 20 MHz figure.
+The runs below are ``signoff sim`` runs of single benches, made on the tree of commit 8a13861. Its
+circuits and benches are those of commit b59fe55, whose clean-clone CI run the README reports,
+except that the noise runs used the noise bench of commit ef03e8d, which adds a spectrum sweep
+after the 20 MHz figure. The mismatch rows use the fixed-seed samples of a ``signoff run``, and
+every figure of these runs equals the CI run's to the digits that the README gives.
 
 .. include:: characteristics.rst
 
@@ -203,31 +204,13 @@ At slow the fast gain-down path hands over well above target on a flat stretch o
 so the step from 2 to 20 mV takes 6.58 us. The stretch row for attack settling within 2 us is
 missed at every corner (3.78 to 6.58 us) and gates nothing.
 
-Rows outside these runs
-~~~~~~~~~~~~~~~~~~~~~~~
+The drawn core
+~~~~~~~~~~~~~~
 
-The runs of the table leave out the mismatch samples and the 1 mV pattern. Their figures come from
-the CI run at commit b59fe55 (``signoff run`` whole on a clean clone), as the README reports them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 45 25
-
-   * - Row
-     - Figure
-     - Limit
-   * - decode_1mv (stretch), pattern at 1 mV
-     - 0 bit errors at all four corners
-     - 0 bits
-   * - decode_mismatch, pattern at 2 mV, 8 samples at typical
-     - 0 bit errors in every sample, decision margin 36.0 to 61.1 mV
-     - 0 bits
-   * - loop_error_sigma, amplitude at 20 mV, 20 samples at typical
-     - 3.71 mV sigma
-     - at most 8 mV
-   * - detector_offset_sigma, the drawn detector alone, extracted, 20 samples at typical
-     - 4.36 mV sigma
-     - at most 8 mV
+The AGC detector alone, as its extracted layout, has its own row detector_offset_sigma, the loop
+amplitude error from detector and DDA offset over 20 mismatch samples at typical. The CI run at
+commit b59fe55 read 4.36 mV sigma against the specification's 8 mV, with zero DRC errors and an
+LVS match. These runs did not repeat it.
 
 Trim and tester procedure
 -------------------------

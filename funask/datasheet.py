@@ -28,6 +28,7 @@ class Figure:
     unit: str
     netlist: str
     run: int
+    sample: int = None
     statistic: str = ""
 
 
@@ -46,12 +47,22 @@ class Line:
 
 
 def parse_where(where):
-    """`CORNER name=value ..., statistic` as values.csv writes it; returns the corner, the
-    conditions (numbers where they read as one) and the statistic of a mismatch row, or ""."""
+    """`CORNER name=value ... [sample N][, statistic]` as values.csv writes it.
+
+    Returns the corner, the conditions (numbers where they read as one), the mismatch sample or
+    None, and the statistic of a row over its samples or "".
+    """
     place, _, statistic = where.partition(",")
     words = place.split()
     if not words or "=" in words[0]:
         raise DatasheetError(f"no corner in {where!r}")
+    sample = None
+    if len(words) >= 3 and words[-2] == "sample":
+        try:
+            sample = int(words[-1])
+        except ValueError:
+            raise DatasheetError(f"unreadable sample in {where!r}") from None
+        words = words[:-2]
     conditions = {}
     for word in words[1:]:
         name, separator, value = word.partition("=")
@@ -61,7 +72,7 @@ def parse_where(where):
             conditions[name] = float(value)
         except ValueError:
             conditions[name] = value
-    return words[0], conditions, statistic.strip()
+    return words[0], conditions, sample, statistic.strip()
 
 
 def read_values(path, run=0):
@@ -83,8 +94,8 @@ def read_values(path, run=0):
                 raise DatasheetError(f"{path}:{number}: value {value!r} is not a number") from None
             if not math.isfinite(value) or not row:
                 raise DatasheetError(f"{path}:{number}: no row name or a value that is not finite")
-            corner, conditions, statistic = parse_where(where)
-            figures.append(Figure(row, corner, conditions, value, unit, netlist, run, statistic))
+            corner, conditions, sample, statistic = parse_where(where)
+            figures.append(Figure(row, corner, conditions, value, unit, netlist, run, sample, statistic))
     if not figures:
         raise DatasheetError(f"{path}: no figures")
     return figures
@@ -189,7 +200,8 @@ def characteristics(figures, corners, rows, pending):
     first = {}
     kept = []
     for figure in figures:
-        key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())), figure.statistic)
+        key = (figure.row, figure.corner, tuple(sorted(figure.conditions.items())), figure.sample,
+               figure.statistic)
         run, values = first.setdefault(key, (figure.run, []))
         if run == figure.run:
             values.append(figure.value)
@@ -216,6 +228,9 @@ def characteristics(figures, corners, rows, pending):
                      and matches(figure, conditions)]
             if found:
                 statistics = sorted({figure.statistic for figure in found} - {""})
+                samples = {figure.sample for figure in found} - {None}
+                if samples:
+                    statistics.append(f"worst of {len(samples)} samples")
                 if statistics:
                     line.condition = ", ".join(filter(None, [line.condition] + statistics))
                 line.runs = sorted({figure.run for figure in found})

@@ -140,3 +140,19 @@ def test_mismatch_statistic_goes_into_the_condition():
     assert mismatch.condition == "input 20 mV, sigma of 20 samples"
     assert mismatch.typical == "3.71" and mismatch.low == mismatch.high == ""
     assert mismatch.runs == [1]
+
+
+def test_samples_give_their_worst(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "noise,typ_1p20V_27C sample 1,6.1,nV/rtHz,schematic\n"
+                    "noise,typ_1p20V_27C sample 2,7.4,nV/rtHz,schematic\n"
+                    "noise,typ_1p20V_27C sample 3,6.9,nV/rtHz,schematic\n")
+    noise = lines_of(path)[4]
+    assert noise.condition == "worst of 3 samples" and noise.typical == "7.4"
+
+
+@pytest.mark.parametrize("where", ["typ_1p20V_27C sample x", "typ_1p20V_27C vin=0.002 sample"])
+def test_garbled_sample_fails(where):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where(where)
