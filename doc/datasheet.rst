@@ -141,14 +141,15 @@ receiver configuration. Every figure is on transistors, with the blocks as schem
 estimated wire loads and the AGC detector as its extracted layout. Min and Max are the least and
 greatest figure over the row's corners, with the corner that gave each, and Typ is the figure at
 the typical corner. Where a bench prints one figure a loop (the phase margins), Typ is the worst
-of them and Min and Max span them all. Status gives the row's word in the pending list where the
-row stands there, and any corner that the runs did not reach.
+of them and Min and Max span them all. For a row over mismatch samples, Typ is the sigma over the
+samples, or the worst sample where every sample must hold. Status gives the row's status in the
+pending list, if it stands there, and names any corner without a figure.
 
 The runs below are ``signoff sim`` runs of single benches, made on the tree of commit 8a13861. Its
 circuits and benches are those of commit b59fe55, whose clean-clone CI run the README reports,
 except that the noise runs used the noise bench of commit ef03e8d, which adds a spectrum sweep
-after the 20 MHz figure. The mismatch rows use the fixed-seed samples of a ``signoff run``, and
-every figure of these runs equals the CI run's to the digits that the README gives.
+after the 20 MHz figure. The mismatch rows use signoff's fixed-seed samples, and every figure of
+these runs equals the CI run's to the digits that the README gives.
 
 .. include:: characteristics.rst
 
@@ -198,7 +199,7 @@ agree with the CI run at commit b59fe55.
      - not yet measured, the model is not built
      - at most 0.5 dB
 
-Most of these come from one cause. At fast hot the detector holds read high, so the loop settles
+Two causes lie behind most of these. At fast hot the detector holds read high, so the loop settles
 about 1.7 dB below target before any step, and every later figure there starts from that deficit.
 At slow the fast gain-down path hands over well above target on a flat stretch of the gain law,
 so the step from 2 to 20 mV takes 6.58 us. The stretch row for attack settling within 2 us is
