@@ -501,6 +501,10 @@ def bench():
     for key in sorted(params):
         print(f"  {key} {params[key]:.6g}")
 
+    _, law = law_points(params)
+    emit("gain_max_db", float(law.max()), "model law from the VGA block run, with the fixed-gain stage")
+    emit("gain_min_db", float(law.min()), "model law from the VGA block run, with the fixed-gain stage")
+
     model_amplitudes, transistor_amplitudes = [], []
     for vin in BENCH_INPUTS:
         tag = f"vin_{vin * 1e3:g}mV"
@@ -518,9 +522,6 @@ def bench():
 
     worst, index = agreement_db(model_amplitudes, transistor_amplitudes)
     emit("agree_db", worst, f"model against transistors, worst at {BENCH_INPUTS[index] * 1e3:g} mV")
-    _, law = law_points(params)
-    emit("gain_max_db", float(law.max()), "model law from the VGA block run, with the fixed-gain stage")
-    emit("gain_min_db", float(law.min()), "model law from the VGA block run, with the fixed-gain stage")
     spent = os.times()
     print(f"CPU time {spent.user + spent.system + spent.children_user + spent.children_system:.1f} s "
           "with the ngspice runs")
