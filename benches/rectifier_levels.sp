@@ -71,6 +71,9 @@ meas tran idd_on avg i(vsup) from=17u to=18u
 let tp_gain = (tp_on - tp_off)/amp_mid
 let tp_gain_low = (tp_low - tp_off)/amp_low
 let tp_gain_high = (tp_high - tp_off)/amp_high
+* slope between 150 and 250 mV, and the amplitude at which that line meets TP off
+let tp_slope = (tp_high - tp_low)/(amp_high - amp_low)
+let tp_intercept_mv = (amp_mid - (tp_on - tp_off)/tp_slope)*1e3
 let vth_ratio = vth_on/env_on
 let vth_idle_ratio = env_off/vth_off
 let idd_off_ua = -idd_off*1e6
@@ -88,6 +91,8 @@ echo "tp_high = $&tp_high"
 echo "tp_gain = $&tp_gain"
 echo "tp_gain_low = $&tp_gain_low"
 echo "tp_gain_high = $&tp_gain_high"
+echo "tp_slope = $&tp_slope"
+echo "tp_intercept_mv = $&tp_intercept_mv"
 echo "data_on_min = $&data_on_min"
 echo "idd_off_ua = $&idd_off_ua"
 echo "idd_on_ua = $&idd_on_ua"
