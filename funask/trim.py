@@ -9,13 +9,15 @@ SLOPE_CODE = 0b1100
 LOWEST_CODE = 0b0000
 HIGHEST_CODE = 0b1111
 
-# Each code moves the held amplitude by one unit of the trim DAC's 114-unit string across the
-# 400 mV reference, and a higher code gives a smaller amplitude.
-CODE_STEP_V = 0.4 / 114
+# A higher code gives a smaller amplitude. The DAC moves the references by one unit of its
+# 114-unit string a code (3.51 mV of amplitude), but the loop follows them with about 11% more,
+# so the step is the closed loop's, from the trim bench's transistor runs at 1.2 V and 27 C.
+CODE_STEP_V = 3.885e-3
 
-# TP on less TP off against the output amplitude A is TP_SLOPE * (A - TP_INTERCEPT_V)
+# TP on less TP off against the output amplitude A is TP_SLOPE * (A - TP_INTERCEPT_V), with the
+# intercept's mean over mismatch
 TP_SLOPE = 1.43
-TP_INTERCEPT_V = 0.0281
+TP_INTERCEPT_V = 0.0366
 TP_LEVEL_V = TP_SLOPE * (TARGET_V - TP_INTERCEPT_V)
 
 # a die's own slope, read from two codes, must lie this close to TP_SLOPE
@@ -73,12 +75,13 @@ def difference(reading, code):
     return float(tp_on - tp_off)
 
 
-def trim(read):
-    """Search the TRIM code whose TP reading is nearest the die's level for target.
+def trim(read, own_slope=True):
+    """Search the TRIM code whose TP reading is nearest the level for target.
 
     `read(code)` sets TRIM to `code`, lets the loop settle and returns (TP on, TP off) in volts.
-    Codes 1000 and 1100 give the die's own TP slope, because the step between them is a
-    resistor ratio of the trim DAC; the intercept is the design's.
+    With `own_slope`, codes 1000 and 1100 give the die's own TP slope from the code step, and
+    the level for target is that slope times the target less the design's intercept. Otherwise
+    the level is the design constant TP_LEVEL_V.
     """
     readings = {}
 
@@ -90,9 +93,12 @@ def trim(read):
         return readings[code]
 
     untrimmed = take(UNTRIMMED_CODE)
-    slope = (untrimmed - take(SLOPE_CODE)) / ((SLOPE_CODE - UNTRIMMED_CODE) * CODE_STEP_V)
-    if abs(slope / TP_SLOPE - 1) > SLOPE_TOLERANCE:
-        raise ReadingError(f"TP slope {slope:.3f} V/V is not within {SLOPE_TOLERANCE:.0%} of {TP_SLOPE} V/V")
+    slope = TP_SLOPE
+    if own_slope:
+        slope = (untrimmed - take(SLOPE_CODE)) / ((SLOPE_CODE - UNTRIMMED_CODE) * CODE_STEP_V)
+        if abs(slope / TP_SLOPE - 1) > SLOPE_TOLERANCE:
+            raise ReadingError(f"TP slope {slope:.3f} V/V is not within {SLOPE_TOLERANCE:.0%} "
+                               f"of {TP_SLOPE} V/V")
 
     level = slope * (TARGET_V - TP_INTERCEPT_V)
     step = slope * CODE_STEP_V
