@@ -10,9 +10,10 @@ LOWEST_CODE = 0b0000
 HIGHEST_CODE = 0b1111
 
 # A higher code gives a smaller amplitude. The DAC moves the references by one unit of its
-# 114-unit string a code (3.51 mV of amplitude), but the loop follows them with about 11% more,
-# so the step is the closed loop's, from the trim bench's transistor runs at 1.2 V and 27 C.
-CODE_STEP_V = 3.885e-3
+# 114-unit string a code (3.51 mV of amplitude), but the loop follows them with about 7% more,
+# so the step is the closed loop's, the mean of the trim bench's first transistor dies at 1.2 V
+# and 27 C (3.68 to 3.88 mV).
+CODE_STEP_V = 3.76e-3
 
 # TP on less TP off against the output amplitude A is TP_SLOPE * (A - TP_INTERCEPT_V), with the
 # intercept's mean over mismatch
@@ -75,13 +76,14 @@ def difference(reading, code):
     return float(tp_on - tp_off)
 
 
-def trim(read, own_slope=True):
+def trim(read, own_slope=False):
     """Search the TRIM code whose TP reading is nearest the level for target.
 
     `read(code)` sets TRIM to `code`, lets the loop settle and returns (TP on, TP off) in volts.
-    With `own_slope`, codes 1000 and 1100 give the die's own TP slope from the code step, and
-    the level for target is that slope times the target less the design's intercept. Otherwise
-    the level is the design constant TP_LEVEL_V.
+    The level is the design constant TP_LEVEL_V. With `own_slope`, codes 1000 and 1100 give the
+    die's own TP slope instead, and the level is that slope times the target less the design's
+    intercept. On transistors the closed loop's code step varies by 4% over process and
+    mismatch, which that slope takes in whole, so the design's slope is the default.
     """
     readings = {}
 

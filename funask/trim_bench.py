@@ -133,7 +133,7 @@ def read_die(folder):
     # TP off must have come to rest, since its filter still moves after the tone stops
     drift = window_mean(t, tp, off_read, READ_WINDOW_S / 2) - window_mean(
         t, tp, off_read - READ_WINDOW_S / 2, READ_WINDOW_S / 2)
-    if abs(drift) > 0.2e-3:
+    if abs(drift) > 0.1e-3:
         raise BenchError(f"TP off still moves {drift * 1e3:.2f} mV in the last half microsecond")
 
     for code, end in ((trim.UNTRIMMED_CODE, first_read), (trim.SLOPE_CODE, second_read)):

@@ -25,12 +25,14 @@ class Die:
         return (self.tp_off + self.slope * (self.amplitude(code) - self.intercept), self.tp_off)
 
 
-def test_known_offset_gives_its_code():
+@pytest.mark.parametrize("own_slope", [False, True])
+def test_known_offset_gives_its_code(own_slope):
     die = Die(3.2)
-    result = trim.trim(die)
+    result = trim.trim(die, own_slope)
     assert result.code == 11
     assert result.amplitude_v == pytest.approx(die.untrimmed, abs=1e-6)
-    assert die.codes[:2] == [0b1000, 0b1100]
+    assert die.codes[0] == 0b1000
+    assert (0b1100 in die.codes) == own_slope
     assert len(die.codes) <= 3
 
 
@@ -39,31 +41,47 @@ def test_low_die_takes_a_lower_code():
 
 
 def test_own_slope_is_read():
-    # the design slope would read this die 4.5 mV high and pick 1100
+    # the design slope reads this die 4.4 mV low
     die = Die(2.9, slope=trim.TP_SLOPE * 0.975)
-    assert trim.trim(die).code == 11
+    assert trim.trim(die, own_slope=True).code == 11
+    assert trim.trim(Die(2.9, slope=trim.TP_SLOPE * 0.975)).code == 10
 
 
+def test_design_level_is_the_default():
+    assert trim.TP_LEVEL_V == pytest.approx(trim.TP_SLOPE * (TARGET_V - trim.TP_INTERCEPT_V))
+    result = trim.trim(Die(-1.1))
+    assert result.code == 7
+    assert result.level_v == trim.TP_LEVEL_V
+
+
+@pytest.mark.parametrize("own_slope", [False, True])
 @pytest.mark.parametrize("offset, code", [(-8.0, 0b0000), (-8.4, 0b0000), (7.0, 0b1111), (7.4, 0b1111)])
-def test_codes_at_both_ends(offset, code):
-    assert trim.trim(Die(offset)).code == code
+def test_codes_at_both_ends(offset, code, own_slope):
+    assert trim.trim(Die(offset), own_slope).code == code
 
 
+@pytest.mark.parametrize("own_slope", [False, True])
 @pytest.mark.parametrize("offset, needed", [(-8.7, -1), (-10.0, -2), (7.6, 16), (9.0, 17)])
-def test_beyond_the_range_is_reported(offset, needed):
+def test_beyond_the_range_is_reported(offset, needed, own_slope):
     with pytest.raises(trim.RangeError) as caught:
-        trim.trim(Die(offset))
+        trim.trim(Die(offset), own_slope)
     assert caught.value.needed == needed
 
 
 def test_slope_far_from_design_fails():
     with pytest.raises(trim.ReadingError, match="slope"):
-        trim.trim(Die(0.0, slope=trim.TP_SLOPE * 1.3))
+        trim.trim(Die(0.0, slope=trim.TP_SLOPE * 1.3), own_slope=True)
 
 
 def test_code_step_that_moves_nothing_fails():
     die = Die(1.0)
     with pytest.raises(trim.ReadingError, match="slope"):
+        trim.trim(lambda code: die(trim.UNTRIMMED_CODE), own_slope=True)
+
+
+def test_die_that_does_not_follow_the_code_fails():
+    die = Die(3.2)
+    with pytest.raises(trim.TrimError):
         trim.trim(lambda code: die(trim.UNTRIMMED_CODE))
 
 
@@ -86,21 +104,15 @@ GARBLED = [
 
 
 @pytest.mark.parametrize("reading", GARBLED, ids=repr)
-@pytest.mark.parametrize("bad_code", [0b1000, 0b1100])
-def test_garbled_reading_fails(reading, bad_code):
+@pytest.mark.parametrize("bad_code, own_slope", [(0b1000, False), (0b1011, False), (0b1000, True), (0b1100, True)])
+def test_garbled_reading_fails(reading, bad_code, own_slope):
     die = Die(3.2)
 
     def read(code):
         return reading if code == bad_code else die(code)
 
     with pytest.raises(trim.ReadingError):
-        trim.trim(read)
-
-
-def test_garbled_reading_at_the_chosen_code_fails():
-    die = Die(3.2)
-    with pytest.raises(trim.ReadingError):
-        trim.trim(lambda code: (0.12, 0.3) if code == 11 else die(code))
+        trim.trim(read, own_slope)
 
 
 def test_reading_that_wanders_fails_by_count():

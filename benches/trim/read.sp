@@ -38,10 +38,10 @@ save v(tp) v(xrx.vc) v(xrx.outp) v(xrx.outn) v(xrx.xdet.vpk) v(xrx.xdet.vvl)
 
 * Each code is held until VC, averaged over two carrier cycles, lies within 0.2 mV at a pause and
 * 1 and 2 us before it, checked every half microsecond, as in the amplitude bench; the bench's own
-* settling check decides. The tone then goes off for 5.5 us, because TP's filter takes 5 us to
-* come within 0.1 mV.
+* settling check decides. The tone then goes off for 8 us, because TP's filter takes 5.5 us to
+* come within 0.1 mV at the slow corner.
 let check = 5u
-let limit = 26u
+let limit = 30u
 let phase = 1
 stop when time > $&check
 tran 1n 60u 0 2n
@@ -78,7 +78,7 @@ while phase < 3
       let second_read = check
       echo "second_read = $&second_read"
       alter vtone dc = 0
-      let check = check + 5.5u
+      let check = check + 8u
       let off_read = check
       echo "off_read = $&off_read"
     end
