@@ -8,8 +8,8 @@ cpn inn 0 1p
 
 * supply, bias and references
 * The die has been powered for a while when the tester reads it, so the run starts from the
-* operating point with VC held near its settled value. A supply ramp would start the valley hold
-* at VSS, and the over-cut gain that follows takes 20 us to recover at the gain-up rate.
+* operating point with VC held near its settled value. From a supply ramp the loop over-cut to
+* about 125 mV at typical, and the gain-up took 25 us to bring it back.
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 vrefp refp 0 0.8
