@@ -48,6 +48,10 @@ any step, and at slow the fast path hands over well above target on a flat stret
      - -0.28 dB at slow, -0.35 dB at fast cold, -1.83 dB at fast hot (at least -0.25 dB)
      - the slow gain-down source at L = 4 and 6 um and the doubled fast release (Loop over-cuts
        after a 1 dB step); the proportional band
+   * - trim_residual
+     - -34.6 mV at fast hot, -20.5 mV at slow, code 16 needed at slow (at most 3 mV; schematic
+       trim bench, two samples a corner)
+     - the TP slope read from two codes (TP slope read from two codes); the design's TP level
 
 VGA
 ---
@@ -594,6 +598,32 @@ Standing current with a matched sink (attempt, not taken)
    -33.5 and -30.6 mV at typical, slow, fast cold and fast hot (block runs of the
    ``detector_holds`` deck). A common-gate follower on x (+35 to +91 mV with a fixed sink) and
    a gate-sensed copy of the surplus diode driving the clamp (-32.6 to -23.1 mV) did no better.
+
+Closed-loop code step 7% above the DAC's
+   The DAC moves RPK - RVL by two string units a code, 3.51 mV of amplitude, but the loop moved
+   3.88 and 3.74 mV a code at typical and 3.74 and 3.68 mV at fast between codes 1000 and 1100 at
+   1.2 V, 27 C (``trim`` bench, two samples each, on the tree of commit d6fb6f3). The held level
+   follows the references with a small gain of its own, which also varies by die. The tester's
+   constant is now the closed loop's step, 3.76 mV, and the plan's 3% on the LSB holds only for the
+   DAC alone.
+
+TP slope read from two codes (not taken)
+   The readings at codes 1000 and 1100 give TP's slope times the loop's code step, not the slope
+   alone, and the step varies by about 4%. In the same run, with the step taken as 3.885 mV, the
+   slope read that way put the amplitude at code 1000 0.1 and 8.4 mV high at typical and 13.5 and
+   15.4 mV high at fast, where the design's slope read it 1.7, 5.0, 3.4 and 6.6 mV high. The
+   procedure keeps the design's slope, and ``trim(read, own_slope=True)`` stays for a later DAC.
+
+Trim readings from the supply ramp
+   Started from the supply ramp with VC pre-charged, the reading run over-cut to 124 mV at 5 us
+   and the gain-up took until 31 us to reach target at typical. The reading and check runs now
+   start from the operating point with the supply on. A start about 10% strong still over-cuts,
+   so each code is held until VC settles, which took 12 to 30 us in the reading runs.
+
+TP off read too early at the slow corner
+   TP's filter settles with about 0.7 us at ss and wcs resistors, and 5.5 us after the tone went
+   off TP still fell 0.2 mV in half a microsecond, which the bench refuses. The tone now stays off
+   for 8 us.
 
 Receiver and benches
 --------------------

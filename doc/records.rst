@@ -165,6 +165,169 @@ The process spread meets the plan's 1% at 1.2 V, 27 C; the mismatch sigma and th
 are open. The pattern with this rectifier and the earlier detector decoded with 0 bit errors at 2
 and 200 mV at the four corners.
 
+TP as the tester meets it
+-------------------------
+
+The tester sees the loop amplitude only through TP, as TP with the tone on less TP with it off.
+From 150 to 250 mV of output amplitude A that difference is a straight line,
+TP on - TP off = S (A - A0), so the chord gain (the difference over A) grows with amplitude
+because of the intercept A0 and not because the line bends. ``rectifier_levels`` now prints the
+slope S between its 150 and 250 mV steps (``tp_slope``) and the amplitude at which that line meets
+TP off (``tp_intercept_mv``). The runs below are ``signoff sim records/funask_records.toml
+rectifier_levels`` on the tree of commit 293c9f4, at the two new corners slow_1p20V_27C and
+fast_1p20V_27C (the slow and fast process with their resistor and capacitor corners, at 1.2 V and
+27 C) and at typical, and the stretch row ``tp_intercept_sigma`` for 20 mismatch samples at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Chord gain at 200 mV (V/V)
+     - Slope S (V/V)
+     - Intercept A0 (mV)
+   * - tt, 1.2 V, 27 C
+     - 1.2336
+     - 1.4302
+     - 27.6
+   * - ss, 1.2 V, 27 C
+     - 1.2234 (-0.83%)
+     - 1.4306 (+0.03%)
+     - 29.6
+   * - ff, 1.2 V, 27 C
+     - 1.2371 (+0.28%)
+     - 1.4253 (-0.34%)
+     - 26.0
+   * - tt, 20 samples
+     - mean 1.160, sigma 5.67%
+     - mean 1.418, sigma 1.89%
+     - mean 36.6, sigma 8.16 (25.8 to 59.2)
+
+Over process every figure holds the plan's 1%. Over mismatch the slope varies by 1.89% and the
+intercept by 8.16 mV, which is 4.1% of the 200 mV target against the plan's 0.5% (1 mV). The
+intercept is the part that a procedure reading the slope on each die from two codes is left
+with, and it is eight times its budget. It comes from the carrier-off reading: the random current
+left in each rectifying node sets TP off (sigma 24 mV over the 20 samples) but reaches TP with
+the tone on only in part. A straight-line fit of TP on against TP off over the samples leaves
+8.2 mV of amplitude, so no fixed weighting of the off reading recovers it. The mismatch also
+moves the mean intercept from 27.6 to 36.6 mV, because each rectifying node takes the magnitude
+of its random current. The procedure's constant is that mean.
+
+Trim bench
+----------
+
+``signoff sim signoff/funask.toml trim --corner CORNER --samples 2`` at the four corners, on the
+tree of commit 44220bc (``funask/trim.py`` with the design's TP level, ``benches/trim``). For each
+mismatch sample the bench rewrites the corner's header to 1.2 V and 27 C with the same process and
+seed, reads TP at codes 1000 and 1100 and with the tone off on transistors, runs the code search
+on a straight line through the two readings, and checks the chosen code on transistors at 1.2 V,
+27 C and then at the corner. The two fast corners share their die at 1.2 V and 27 C, so they pick
+the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Code
+     - residual_mv
+     - At 1.2 V, 27 C (mV)
+     - Drift (mV)
+     - TP error at code 1000 (mV)
+     - Before trim at 1.2 V, 27 C (mV)
+     - Code step (mV)
+     - CPU s (read, check, corner)
+   * - typ_1p20V_27C, 1
+     - 1011
+     - +0.12
+     - +0.12
+     - 0
+     - +1.74
+     - +11.37
+     - 3.876
+     - 187, 40
+   * - typ_1p20V_27C, 2
+     - 1100
+     - -3.68
+     - -3.68
+     - 0
+     - +5.09
+     - +11.26
+     - 3.744
+     - 235, 40
+   * - slow_1p08V_85C, 1
+     - 1111
+     - -20.52
+     - -1.60
+     - -18.92
+     - -1.29
+     - +28.69
+     - 4.143
+     - 220, 31, 82
+   * - slow_1p08V_85C, 2
+     - needs 16, fails
+     -
+     -
+     -
+     - +2.5
+     - +27.90
+     - 3.855
+     - 151
+   * - fast_1p32V_0C, 1
+     - 1001
+     - +0.32
+     - -4.35
+     - +4.67
+     - +3.42
+     - -0.51
+     - 3.741
+     - 110, 41, 128
+   * - fast_1p32V_0C, 2
+     - 1010
+     - -3.12
+     - -7.03
+     - +3.92
+     - +6.58
+     - +0.34
+     - 3.677
+     - 94, 30, 120
+   * - fast_1p32V_85C, 1
+     - 1001
+     - -31.77
+     - -4.35
+     - -27.42
+     - +3.42
+     - -0.51
+     - 3.741
+     - 106, 36, 67
+   * - fast_1p32V_85C, 2
+     - 1010
+     - -34.56
+     - -7.03
+     - -27.53
+     - +6.58
+     - +0.34
+     - 3.677
+     - 92, 33, 54
+
+The TP error is the amplitude that the design's TP line reads at code 1000 less the amplitude on
+transistors. The residual at 1.2 V and 27 C is the quantisation and the TP error together, and
+the drift is the residual at the corner less that one. The row's 3 mV holds for two of the
+seven dies that picked a code, and the misses have three causes:
+
+* TP reads -1.3 to +6.6 mV off at code 1000. On the receiver TP's intercept reads 34.8 to 36.9 mV
+  at typical and slow and 29.6 to 30.8 mV at fast against the design's 36.6 mV, and its slope
+  1.40 to 1.46 V/V against 1.43 V/V. A TP error beyond half a code (1.9 mV) moves the code, so typical
+  sample 2 took 1100 where 1011 reads +0.03 mV.
+* Before trim the loop sits 28 mV high at slow, 11 mV at typical and within 0.6 mV at fast, at
+  1.2 V and 27 C. Code 1000 can't centre all three, and slow sample 2 needs code 16.
+* From 1.2 V and 27 C the held level drifts by -27.5 mV to fast hot, -18.9 mV to slow and +3.9 to +4.7 mV
+  to fast cold. That is the held-level spread of the amplitude row, and no trim at 27 C removes
+  it. The plan budgets 0.4 mV for it.
+
+Each die cost 2.0 to 4.6 CPU minutes, most of it the reading run, in which the loop takes 12 to
+30 us to settle at code 1000 from its pre-charged VC. The two samples at four corners took
+31.8 CPU minutes in all, so the row's eight samples would take about 127 against the 60 minutes
+planned.
+
 Off-state leakage
 -----------------
 

@@ -69,7 +69,7 @@ run; a dash is a run whose figure could not be read, and its reason is in the pe
 | agc_loop_damping | attack.small_low_db | at least -0.25 | +0.03 | -0.28 | -0.35 | -1.83 | unmet |
 | loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 3.71 | | | | met |
 | detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 4.36 | | | | met |
-| trim_residual | trim.residual_mv | at most 3 mV | | | | | not built |
+| trim_residual | trim.residual_mv | at most 3 mV | | | | | unmet in the trim bench's first runs, not in this CI run (doc/records.rst) |
 | noise | noise.input_nv at 20 MHz | at most 10 | 6.70 | 7.98 | 6.28 | 8.33 | met |
 | supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
@@ -150,7 +150,8 @@ row detector_offset_sigma. This is what CI (`.ci/run`) calls:
 
     make check
 
-The gm/ID tables are remade by `make tables`. `python3 -m funask.plots` draws the attack and
+The production tester's trim procedure is `doc/tester_procedure.rst`, and its code search is
+`funask/trim.py`, which the trim bench runs on each die. The gm/ID tables are remade by `make tables`. `python3 -m funask.plots` draws the attack and
 start-up plots from an attack run's folder. Block sweeps and the crossings of the specification's
 ranges are in `records/funask_records.toml`, which CI never runs. One bench at one corner runs as
 
