@@ -599,13 +599,13 @@ Standing current with a matched sink (attempt, not taken)
    ``detector_holds`` deck). A common-gate follower on x (+35 to +91 mV with a fixed sink) and
    a gate-sensed copy of the surplus diode driving the clamp (-32.6 to -23.1 mV) did no better.
 
-Closed-loop code step 7% above the DAC's
+Closed-loop code step 5 to 18% above the DAC's
    The DAC moves RPK - RVL by two string units a code, 3.51 mV of amplitude, but the loop moved
-   3.88 and 3.74 mV a code at typical and 3.74 and 3.68 mV at fast between codes 1000 and 1100 at
-   1.2 V, 27 C (``trim`` bench, two samples each, on the tree of commit d6fb6f3). The held level
-   follows the references with a small gain of its own, which also varies by die. The tester's
-   constant is now the closed loop's step, 3.76 mV, and the plan's 3% on the LSB holds only for the
-   DAC alone.
+   3.88 and 3.74 mV a code at typical, 3.86 and 4.14 mV at slow and 3.74 and 3.68 mV at fast
+   between codes 1000 and 1100 at 1.2 V, 27 C (``trim`` bench, two samples each, on the trees of
+   commits d6fb6f3 and 44220bc). The held level follows the references with a small gain of its
+   own, which also varies by die. The tester's constant is now the closed loop's step, 3.76 mV
+   (the mean at typical and fast), and the plan's 3% on the LSB holds only for the DAC alone.
 
 TP slope read from two codes (not taken)
    The readings at codes 1000 and 1100 give TP's slope times the loop's code step, not the slope

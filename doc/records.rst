@@ -202,15 +202,15 @@ fast_1p20V_27C (the slow and fast process with their resistor and capacitor corn
      - mean 1.418, sigma 1.89%
      - mean 36.6, sigma 8.16 (25.8 to 59.2)
 
-Over process every figure holds the plan's 1%. Over mismatch the slope varies by 1.89% and the
+Over process the chord gain and the slope hold the plan's 1%. Over mismatch the slope varies by 1.89% and the
 intercept by 8.16 mV, which is 4.1% of the 200 mV target against the plan's 0.5% (1 mV). The
 intercept is the part that a procedure reading the slope on each die from two codes is left
-with, and it is eight times its budget. It comes from the carrier-off reading: the random current
-left in each rectifying node sets TP off (sigma 24 mV over the 20 samples) but reaches TP with
-the tone on only in part. A straight-line fit of TP on against TP off over the samples leaves
+with, and it is eight times its budget. The failure notes trace TP's mismatch to the random
+current left in each rectifying node, which sets TP off (sigma 24 mV over the 20 samples) but
+reaches TP with the tone on only in part. A straight-line fit of TP on against TP off over the samples leaves
 8.2 mV of amplitude, so no fixed weighting of the off reading recovers it. The mismatch also
-moves the mean intercept from 27.6 to 36.6 mV, because each rectifying node takes the magnitude
-of its random current. The procedure's constant is that mean.
+moves the mean intercept from 27.6 to 36.6 mV, probably because each rectifying node takes the
+magnitude of its random current. The procedure's constant is that mean.
 
 Trim bench
 ----------

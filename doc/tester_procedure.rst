@@ -58,8 +58,9 @@ Design constants
    * - Tolerance of the final reading
      - 0.6 of a code step, 3.23 mV of TP
 
-The code step is the closed loop's, read on transistors at 1.2 V and 27 C (3.68 to 3.88 mV over
-the first dies). It is about 7% larger than the DAC's own step of one string unit (3.51 mV),
+The code step is the closed loop's, read on transistors at 1.2 V and 27 C, the mean of the first
+dies at typical and fast (3.68 to 3.88 mV), and the slow dies read 3.86 and 4.14 mV. It is about
+7% larger than the DAC's own step of one string unit (3.51 mV),
 because the held level follows the references with a small gain of its own. S is the test
 point's slope at typical and A0 its intercept's mean over mismatch (records, "TP as the tester
 meets it").
