@@ -11,8 +11,8 @@ HIGHEST_CODE = 0b1111
 
 # A higher code gives a smaller amplitude. The DAC moves the references by one unit of its
 # 114-unit string a code (3.51 mV of amplitude), but the loop follows them with about 7% more,
-# so the step is the closed loop's, the mean of the trim bench's first transistor dies at 1.2 V
-# and 27 C (3.68 to 3.88 mV).
+# so the step is the closed loop's, the mean of the trim bench's first transistor dies at typical
+# and fast at 1.2 V and 27 C (3.68 to 3.88 mV).
 CODE_STEP_V = 3.76e-3
 
 # TP on less TP off against the output amplitude A is TP_SLOPE * (A - TP_INTERCEPT_V), with the

@@ -236,7 +236,9 @@ def main():
         trim.SLOPE_CODE - trim.UNTRIMMED_CODE)
     slope = (untrimmed["tp_on"] - die[trim.SLOPE_CODE]["tp_on"]) / (step * (trim.SLOPE_CODE - trim.UNTRIMMED_CODE))
     emit("code", result.code)
-    emit("residual_mv", (amplitude - TARGET_V) * 1e3)
+    # The row's lone max must catch a residual on either side, so residual_mv is the magnitude.
+    emit("residual_mv", abs(amplitude - TARGET_V) * 1e3)
+    emit("residual_signed_mv", (amplitude - TARGET_V) * 1e3)
     emit("tester_residual_mv", tester_residual * 1e3)
     emit("untrimmed_mv", (untrimmed["amplitude"] - TARGET_V) * 1e3)
     emit("tp_error_mv", (result.amplitude_v - untrimmed["amplitude"]) * 1e3)
