@@ -49,8 +49,8 @@ any step, and at slow the fast path hands over well above target on a flat stret
      - the slow gain-down source at L = 4 and 6 um and the doubled fast release (Loop over-cuts
        after a 1 dB step); the proportional band
    * - trim_residual
-     - -34.6 mV at fast hot, -20.5 mV at slow, code 16 needed at slow (at most 3 mV; schematic
-       trim bench, two samples a corner)
+     - -10.95 mV at typical (8 samples), -20.5 mV and code 16 needed at slow, -34.6 mV at fast
+       hot (2 samples; at most 3 mV, trim bench)
      - the TP slope read from two codes (TP slope read from two codes); the design's TP level
 
 VGA

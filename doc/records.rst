@@ -228,7 +228,7 @@ the same codes.
 
    * - Corner, sample
      - Code
-     - residual_mv
+     - Residual at the corner (mV)
      - At 1.2 V, 27 C (mV)
      - Drift (mV)
      - TP error at code 1000 (mV)
@@ -323,10 +323,101 @@ seven dies that picked a code, and the misses have three causes:
   to fast cold. That is the held-level spread of the amplitude row, and no trim at 27 C removes
   it. The plan budgets 0.4 mV for it.
 
+The same bench at typical with eight samples (``--samples 8``, on the tree of commit 43119a2,
+which differs from 44220bc only in a comment) repeats samples 1 and 2 exactly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Residual (mV)
+     - TP error at code 1000 (mV)
+     - Before trim (mV)
+     - Code step (mV)
+     - TP slope (V/V)
+     - TP intercept (mV)
+   * - 1
+     - 1011
+     - +0.12
+     - +1.74
+     - +11.37
+     - 3.876
+     - 1.447
+     - 36.9
+   * - 2
+     - 1100
+     - -3.68
+     - +5.09
+     - +11.26
+     - 3.744
+     - 1.456
+     - 34.8
+   * - 3
+     - 1100
+     - -10.95
+     - +11.06
+     - +3.89
+     - 3.721
+     - 1.465
+     - 29.8
+   * - 4
+     - 1011
+     - -1.19
+     - +2.22
+     - +10.45
+     - 3.716
+     - 1.402
+     - 30.8
+   * - 5
+     - 1010
+     - -6.22
+     - +5.10
+     - +0.67
+     - 3.546
+     - 1.469
+     - 35.9
+   * - 6
+     - 1011
+     - -7.73
+     - +9.37
+     - +3.31
+     - 3.617
+     - 1.485
+     - 33.8
+   * - 7
+     - 1010
+     - +1.90
+     - -0.20
+     - +9.47
+     - 3.788
+     - 1.424
+     - 36.1
+   * - 8
+     - 1011
+     - -5.55
+     - +6.36
+     - +5.07
+     - 3.588
+     - 1.420
+     - 29.0
+
+Three of the eight residuals lie within 3 mV. TP's error at code 1000 has a mean of +5.1 mV and a
+sigma of 3.8 mV. On the receiver its intercept reads 33.4 mV mean and 3.1 mV sigma and its slope
+1.446 V/V mean and 2.0% sigma, against the design's 36.6 mV and 1.43 V/V from the rectifier
+alone, and the code step reads 3.70 mV mean and 0.11 mV sigma. Moving the constants to these
+means would centre the error, but its 3.8 mV sigma alone is above the 3 mV that the row allows.
+
 Each die cost 2.0 to 4.6 CPU minutes, most of it the reading run, in which the loop takes 12 to
-30 us to settle at code 1000 from its pre-charged VC. The two samples at four corners took
-31.8 CPU minutes in all, so the row's eight samples would take about 127 against the 60 minutes
-planned.
+30 us to settle at code 1000 from its pre-charged VC (read 92 to 235 CPU s, check at 1.2 V and
+27 C 29 to 41 CPU s, check at the corner 54 to 128 CPU s). The two samples at four corners took
+31.8 CPU minutes and the eight at typical 27.6, so the row's 32 dies would take about 127
+against the 60 minutes planned.
+
+These runs printed the signed residual as ``residual_mv``, listed in the bench's ``as_printed``
+because a residual of a few tenths of a mV is real. The row's lone max then passed the typical
+run with -10.95 mV in it, so ``residual_mv`` is now the magnitude and ``residual_signed_mv``
+carries the sign.
 
 Off-state leakage
 -----------------

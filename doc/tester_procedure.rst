@@ -126,7 +126,7 @@ Accuracy
 
 The residual after trim is the sum of the code step's quantisation (within half a step,
 1.88 mV), the error of TP's slope and intercept against the design's, and the drift of the held
-level between 1.2 V, 27 C and the corner's supply and temperature. TP's intercept alone varies by
-8.2 mV sigma over mismatch on the present rectifier, more than the 3 mV that the residual is
-allowed, and the held level drifts by about 27 mV from 27 C to fast hot. The trim testbench's
-figures are in the records.
+level between 1.2 V, 27 C and the corner's supply and temperature. On the present rectifier TP
+reads the amplitude at code 1000 with 3.8 mV sigma of error over mismatch at typical, more than
+the 3 mV that the residual is allowed, and the held level drifts by about 27 mV from 27 C to
+fast hot. The trim testbench's figures are in the records.
