@@ -417,7 +417,8 @@ against the 60 minutes planned.
 These runs printed the signed residual as ``residual_mv``, listed in the bench's ``as_printed``
 because a residual of a few tenths of a mV is real. The row's lone max then passed the typical
 run with -10.95 mV in it, so ``residual_mv`` is now the magnitude and ``residual_signed_mv``
-carries the sign.
+carries the sign. Rerun that way at typical with two samples (tree of commit 69debeb), the bench
+read 0.12 and 3.68 mV, and the row missed at sample 2 as it should.
 
 Off-state leakage
 -----------------
