@@ -224,18 +224,20 @@ identical rsil units in the trim DAC, so it does not move with the resistor corn
 
 The tester trims each die at 1.2 V and 27 C as follows:
 
-#. Apply a 20 mV differential peak tone at 20 MHz with TRIM at 1000 and let the loop settle.
-#. Read TP with the carrier on and with it off. The difference is the die's TP level, which does not
-   include the rectifier's standing current.
-#. Set a second code and read TP on and off again. Because the code step is a resistor ratio of the
-   trim DAC, the two readings give the die's own TP volts per volt, so TP's spread over process and
-   mismatch drops out. Only its intercept near zero amplitude is left to budget.
-#. From the reading at 1000 and that slope, pick the code whose TP level is nearest the level for
-   the 200 mV target, and set it. A reading at that code confirms the choice, so about three
-   readings are normal.
+#. Power the die with TRIM at 1000 and the tone off, and read TP off.
+#. Apply a 20 mV differential peak tone at 20 MHz, let the loop settle, and read TP on. The
+   difference of the two readings is the die's TP level, which does not include the rectifier's
+   standing current.
+#. Predict the code from that level with the design's TP slope (1.43 V/V), intercept (36.6 mV)
+   and closed-loop code step (3.76 mV), set it, and read TP again. The code whose reading lies
+   nearest the TP level for target (233.7 mV) is kept, so about three readings are normal.
 
-The tester procedure has the full sequence. The residual after a trim set at 1.2 V and 27 C is budgeted at 2.9 mV at every corner against the
-specification's 3 mV, and is not yet measured (row trim_residual).
+The tester procedure has the full sequence, its limits and its test time. Reading TP's slope on
+each die from two codes was tried and dropped, because two codes give the slope times the closed
+loop's code step, and that step varies by about 4% over process and mismatch. The residual after
+a trim set at 1.2 V and 27 C must stay within the specification's 3 mV at every corner. The trim
+bench reads far more at present (row trim_residual, in the rows not met), mostly from the held
+level's drift with temperature and from TP's intercept spread over mismatch.
 
 .. figure:: tp_level.png
 
@@ -245,10 +247,10 @@ specification's 3 mV, and is not yet measured (row trim_residual).
    commit 8a13861.
 
 At the 200 mV target TP reads 248 mV above its carrier-off level at typical, and near target it
-rises 1.43 mV for each mV of amplitude. The tangent there crosses zero at about 28 mV of amplitude,
-and this intercept is what the per-die slope leaves to budget. The TP gain holds within 1% over
-process at 1.2 V and 27 C, but it spreads by 5.7% sigma over mismatch (pending list, tp_gain), which
-is why the procedure reads the slope on every die.
+rises 1.43 mV for each mV of amplitude. The tangent there crosses zero at about 28 mV of amplitude
+at nominal. Over 20 mismatch samples at typical the slope spreads by 1.9% sigma and the intercept
+by 8.2 mV sigma (records, "TP as the tester meets it"), so the intercept, not the slope, limits
+how well TP places a die (pending list, tp_gain).
 
 Typical curves
 --------------
