@@ -52,6 +52,9 @@ any step, and at slow the fast path hands over well above target on a flat stret
      - -10.95 mV at typical (8 samples), -20.5 mV and code 16 needed at slow, -34.6 mV at fast
        hot (2 samples; at most 3 mV, trim bench)
      - the TP slope read from two codes (TP slope read from two codes); the design's TP level
+       with the closed loop's code step (Closed-loop code step 5 to 18% above the DAC's); four
+       times the area in the rectifier's quarter-copy subtraction (TP intercept from the
+       quarter-copy subtraction)
 
 VGA
 ---
@@ -619,6 +622,21 @@ Trim readings from the supply ramp
    and the gain-up took until 31 us to reach target at typical. The reading and check runs now
    start from the operating point with the supply on. A start about 10% strong still over-cuts,
    so each code is held until VC settles, which took 12 to 30 us in the reading runs.
+
+TP intercept from the quarter-copy subtraction (attempt, not taken)
+   Each rectifying node idles where a quarter copy of its own side (xmka, NMOS) and a quarter
+   copy of the other side (xmcn, PMOS, through xmga and xmpb) cancel to within the 0.16 uA clamp
+   current. Their mismatch leaves about 0.1 uA (estimate), against a 2.3 uA peak quarter current
+   at 200 mV, so the rectifier starts conducting at a different amplitude on every die, which is
+   TP's intercept spread (8.16 mV sigma over 20 samples). With xmfa, xmka, xmga, xmpa and xmcn
+   (and their B copies) at twice the width and twice the length, ``rectifier_levels`` at
+   typical read 4.50 mV of intercept sigma over the same 20 samples, but the larger gates slow
+   the mirrors at 20 MHz: at nominal TP's gain fell from 1.2336 to 1.0295 V/V and the carrier-on
+   ENV from 0.170 to 0.143 V, so VTH over ENV rose from 0.516 to 0.614 (0.49 to 0.77 over the
+   samples, against 0.40 to 0.66 on the present rectifier). The runs were made on a scratch copy
+   of commit 405b7e1 with only those ten devices changed. It was not taken, since 4.5 mV alone is still above the
+   3 mV residual and the comparator's margin shrank. The subtraction needs a topology whose
+   idle current does not come from a difference of copies.
 
 TP off read too early at the slow corner
    TP's filter settles with about 0.7 us at ss and wcs resistors, and 5.5 us after the tone went
