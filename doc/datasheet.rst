@@ -145,28 +145,27 @@ of them and Min and Max span them all. For a row over mismatch samples, Typ is t
 samples, or the worst sample where every sample must hold. Status gives the row's status in the
 pending list, if it stands there, and names any corner without a figure.
 
-The runs below are ``signoff sim`` runs of single benches, made on the tree of commit 8a13861. Its
-circuits and benches are those of commit b59fe55, whose clean-clone CI run the README reports,
-except that the noise runs used the noise bench of commit ef03e8d, which adds a spectrum sweep
-after the 20 MHz figure. The mismatch rows use signoff's fixed-seed samples, and every figure of
-these runs equals the CI run's to the digits that the README gives.
+The table below comes from the clean-clone CI run of ``.ci/run`` at commit 405b7e1, which ran
+``signoff run`` whole on the receiver configuration. The mismatch rows use signoff's fixed-seed
+samples.
 
 .. include:: characteristics.rst
 
 A corner without a figure either was not run or printed none. At fast hot the attack bench
 prints no settling time, because the output never comes within 1 dB of target there, and signoff
-then leaves the whole settling row out of ``spec/values.csv``. The settling times at slow (6.58 us)
-and fast cold (3.78 us) are therefore only in the table of rows not met below.
+then leaves the whole settling row out of ``spec/values.csv``. The settling times at typical (4.98 us), slow
+(6.58 us) and fast cold (3.78 us) are therefore only in the table of rows not met below. The trim
+row has no figure for the same reason, because two slow dies need a code beyond 1111 and a third
+did not settle in its reading run.
 
 The specification sets the 1.2 mA supply current limit at typical only, where the pattern at 20 mV
 draws 1.05 mA. The pattern runs at 2 and 200 mV draw 0.92 to 0.93 mA at slow and 1.191 to 1.199 mA
-at both fast corners.
+at both fast corners (same CI run).
 
 Rows not met
 ~~~~~~~~~~~~
 
-These rows stand open in the pending list. The figures are from the runs of the table, and they
-agree with the CI run at commit b59fe55.
+These rows stand open in the pending list. The figures are from the CI run of the table.
 
 .. list-table::
    :header-rows: 1
@@ -193,16 +192,18 @@ agree with the CI run at commit b59fe55.
      - -0.28 dB at slow, -0.35 dB at fast cold and -1.83 dB at fast hot
      - at least -0.25 dB
    * - trim_residual
-     - not yet measured, the trim bench is not built
+     - Over 8 dies a corner: -10.95 to +1.90 mV at typical (3 of 8 within 3 mV), -6.66 to
+       +2.51 mV at fast cold (4 of 8), -28.5 to -40.4 mV at fast hot, and -19.1 to -25.3 mV on 5
+       dies at slow, where two dies need code 16 and one did not settle in its reading run
      - at most 3 mV
-   * - model_agreement
-     - not yet measured, the model is not built
-     - at most 0.5 dB
 
-Two causes lie behind most of these. At fast hot the detector holds read high, so the loop settles
+The Verilog-A model meets model_agreement at every corner (0.051 to 0.077 dB, model bench,
+same run). Three causes lie behind the rows above. At fast hot the detector holds read high, so the loop settles
 about 1.7 dB below target before any step, and every later figure there starts from that deficit.
 At slow the fast gain-down path hands over well above target on a flat stretch of the gain law,
-so the step from 2 to 20 mV takes 6.58 us. The stretch row for attack settling within 2 us is
+so the step from 2 to 20 mV takes 6.58 us. The trim residual is set by the held level's drift
+from 1.2 V and 27 C (-27 to -32 mV at fast hot, -16 to -19 mV at slow) and by TP's intercept
+spread over mismatch, which misplaces the code at 1.2 V and 27 C by up to 11 mV. The stretch row for attack settling within 2 us is
 missed at every corner (3.78 to 6.58 us) and gates nothing.
 
 The drawn core
@@ -210,8 +211,8 @@ The drawn core
 
 The AGC detector alone, as its extracted layout, has its own row detector_offset_sigma, the loop
 amplitude error from detector and DDA offset over 20 mismatch samples at typical. The CI run at
-commit b59fe55 read 4.36 mV sigma against the specification's 8 mV, with zero DRC errors and an
-LVS match. These runs did not repeat it.
+commit 405b7e1 read 4.36 mV sigma against the specification's 8 mV, with zero DRC errors and an
+LVS match (its configuration ended SIGNOFF PASS).
 
 Trim and tester procedure
 -------------------------

@@ -448,6 +448,43 @@ with its gate at its source and its drain at the far rail, in nA:
 At fast, 85 C a single short PMOS leaks a tenth of the 25 nA bleed, which is why the charge
 arrays on the holds moved to L = 0.5 um.
 
+The whole row then ran in the clean-clone CI run of ``.ci/run`` at commit 405b7e1, with 8
+mismatch samples a corner. Residuals are signed, at the corner's supply and temperature with the
+code chosen at 1.2 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes chosen
+     - Residual (mV)
+     - At 1.2 V, 27 C (mV)
+     - Drift (mV)
+   * - typ_1p20V_27C
+     - 1010 to 1100
+     - -10.95 to +1.90 (3 of 8 within 3 mV)
+     - the same
+     - 0
+   * - slow_1p08V_85C
+     - 1101 to 1111 on 5 dies
+     - -19.13 to -25.32
+     - -0.39 to -9.21
+     - -15.6 to -18.9
+   * - fast_1p32V_0C
+     - 0111 to 1010
+     - -6.66 to +2.51 (4 of 8 within 3 mV)
+     - -0.57 to -10.58
+     - +3.1 to +4.7
+   * - fast_1p32V_85C
+     - 0111 to 1010
+     - -28.49 to -40.40
+     - -0.57 to -10.58
+     - -27.4 to -31.6
+
+At slow, samples 2 and 3 need code 16 (230.4 and 228.5 mV at code 1000), which the bench reports
+and fails, and sample 7's reading run had not settled at 30 us (VC moving 0.90 mV over its last
+2 us). The bench's ngspice runs took 120.5 CPU minutes in all.
+
 Model records
 -------------
 

@@ -48,8 +48,8 @@ NMOS row and ntap strips in each NWell. The picture is made by
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit b59fe55 (`signoff
-run` whole on both configurations; 1721 s wall time and 214.9 CPU minutes on 8 cores). The
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit 405b7e1 (`signoff
+run` whole on both configurations; 2570 s wall time and 281.7 CPU minutes on 8 cores). The
 receiver's blocks are schematic except the AGC detector, which is its extracted layout in every
 receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold
 (ff, 1.32 V, 0 C) and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not
@@ -69,27 +69,36 @@ run; a dash is a run whose figure could not be read, and its reason is in the pe
 | agc_loop_damping | attack.small_low_db | at least -0.25 | +0.03 | -0.28 | -0.35 | -1.83 | unmet |
 | loop_error_sigma | sigma of amplitude.error_mv, 20 samples | at most 8 mV | 3.71 | | | | met |
 | detector_offset_sigma (drawn core) | sigma of detector.error_mv, 20 samples, extracted | at most 8 mV | 4.36 | | | | met |
-| trim_residual | trim.residual_mv | at most 3 mV | | | | | unmet in the trim bench's first runs, not in this CI run (doc/records.rst) |
+| trim_residual | trim.residual_mv, signed, 8 samples | at most 3 mV | -10.95 to +1.90 | -19.1 to -25.3 on 5 dies, 3 dies - | -6.66 to +2.51 | -28.5 to -40.4 | unmet |
 | noise | noise.input_nv at 20 MHz | at most 10 | 6.70 | 7.98 | 6.28 | 8.33 | met |
 | supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
 | detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 52.5 | 65.1 | 47.0 | 50.8 | met |
 | cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
-| model_agreement | model.agree_db | at most 0.5 | | | | | not in CI yet; 0.051 / 0.077 / 0.056 / 0.070 with signoff sim (doc/records.rst) |
+| model_agreement | model.agree_db | at most 0.5 | 0.051 | 0.077 | 0.056 | 0.070 | met |
+| gain_max (own row) | model.gain_max_db, VGA and fixed-gain stage | at least 46 dB | 49.79 | | | | met |
+| gain_min (own row) | model.gain_min_db, VGA and fixed-gain stage | at most -6 dB | -16.88 | | | | met |
 
 The drawn core passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match,
 detector_offset_sigma met on the extracted layout and the planted layout fault caught by LVS. The
-receiver configuration ended SIGNOFF OPEN, with the items of the pending list open, and its planted
-hold-cap fault is caught by detector_loop_margin. The DDA's proportional band took the dither out
+receiver configuration ended SIGNOFF OPEN, with the items of the pending list open, and both its
+planted circuit faults are caught: the hold capacitor at the kit's default size by
+detector_loop_margin, and the fixed-gain stage's degeneration resistor at ten times its length by
+gain_max, a figure of the model's block run. The DDA's proportional band took the dither out
 of VC, so every amplitude run and every mismatch sample settles. The fast hot corner is where most
 loop rows fail: its holds read high, so the loop settles 1.7 dB low before any step. The attack at
 slow settles late because the fast gain-down hands over well above 1 dB there (doc/failures.rst).
+The trim bench trims every die at 1.2 V and 27 C on its own process and then reads it at the
+corner. Its residual comes from the held level's drift between 1.2 V, 27 C and the corner (-27 to
+-32 mV at fast hot, -16 to -19 mV at slow) and from TP's intercept spread over mismatch, which
+places the code up to 11 mV off at 1.2 V and 27 C. At slow, two dies need a code beyond 1111 and a
+third did not settle in its reading run, so signoff reads the row as not measured.
 The noise figure includes the 200 ohm source, 1.8 nV/rtHz.
 
-CI's CPU total, 214.9 minutes, is over the 200 that a 2-core machine allows (pending). Summed from
-each run's wall time (one thread a run), the pattern runs at a 2 ns largest step take 70 minutes,
-the 32 amplitude runs 59, the 4 attack runs 38, the 20 detector runs 23 and the 8 mismatch pattern
-runs 20. The receiver configuration runs at reltol 1e-3 and its pattern noise is a sum of seeded
+CI's CPU total, 281.7 minutes, is over the 200 that a 2-core machine allows (pending). The trim
+bench's ngspice runs take 120.5 CPU minutes of it and the model bench's 19.8. Summed from each
+other run's wall time (one thread a run), the 13 pattern runs at a 2 ns largest step take 48
+minutes, the 32 amplitude runs 42, the 4 attack runs 25 and the 8 mismatch pattern runs 13. The receiver configuration runs at reltol 1e-3 and its pattern noise is a sum of seeded
 tones, both checked against finer runs in the failure notes, which also give the checks of each
 largest time step.
 
@@ -105,7 +114,8 @@ same CI run:
 
 The attack bench at typical (output amplitude, and the held values with VC, against time), drawn by
 `make plots` from a `signoff sim` attack run at typical on the tree of commit 8a13861, whose circuits
-and benches are those of b59fe55 (it read the same attack figures as CI, 4.98 us to settle). After
+and attack deck are those of 405b7e1 (it read the same attack figures as the CI run, 4.98 us to
+settle). After
 each 20 dB step the valley hold saw-tooths for about 3 us before the loop settles. The held level
 and the clamps are open (pending held_level):
 
