@@ -6,6 +6,13 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+CARRIER_HZ = 20e6
+TARGET_V = 0.2
+
+# a loop counts as settled when VC moves at most this much over the last 2 us
+SETTLED_WINDOW_S = 2e-6
+SETTLED_VC_V = 0.5e-3
+
 
 class MeasurementError(RuntimeError):
     pass

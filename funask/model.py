@@ -9,19 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from funask import measure
+from funask.measure import CARRIER_HZ, SETTLED_VC_V, SETTLED_WINDOW_S, TARGET_V
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "funask_rx.osdi"
 BLOCK_DECKS = ROOT / "benches" / "model"
 
-CARRIER_HZ = 20e6
-TARGET_V = 0.2
 REFP_V = 0.8
 REFN_V = 0.4
-
-# settling, as the amplitude bench judges it
-SETTLED_WINDOW_S = 2e-6
-SETTLED_VC_V = 0.5e-3
 
 # parameters that the Verilog-A module takes, in its own names
 MODEL_PARAMETERS = (

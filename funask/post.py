@@ -7,9 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from funask import measure
-
-CARRIER_HZ = 20e6
-TARGET_V = 0.2
+from funask.measure import CARRIER_HZ, SETTLED_VC_V, SETTLED_WINDOW_S, TARGET_V
 
 # pattern bench timing, as in benches/pattern.sp; the ramp and the idle time count as zeros
 PATTERN = "1011000011010011"
@@ -24,10 +22,6 @@ MAX_LATENCY_S = 0.45e-6
 ATTACK_STEPS = ((9e-6, 16e-6, 20e-6, 24e-6), (26e-6, 34e-6, 34e-6, 38e-6))
 SMALL_STEP_S = 16e-6
 EDGE_SKIP_S = 0.1e-6
-
-# amplitude bench: the loop counts as settled when VC moves at most this much over the last 2 us
-SETTLED_WINDOW_S = 2e-6
-SETTLED_VC_V = 0.5e-3
 
 # the attack bench starts from the supply ramp at 2 mV with no initial condition
 STARTUP_PROBE_S = 6e-6

@@ -9,18 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from funask import measure, trim
+from funask.measure import CARRIER_HZ, SETTLED_VC_V, SETTLED_WINDOW_S, TARGET_V
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "trim"
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27
-CARRIER_HZ = 20e6
-TARGET_V = 0.2
-
-# a reading counts only when VC moves at most this much over the 2 us before it
-SETTLED_WINDOW_S = 2e-6
-SETTLED_VC_V = 0.5e-3
 READ_WINDOW_S = 1e-6
 
 # VC a little on the high-gain side of where each process settles at code 1000, 20 mV, 1.2 V and
