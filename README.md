@@ -182,11 +182,11 @@ runs), and `make model-records` runs its records at the typical corner (doc/reco
 |---|---|
 | `circuits/` | one leaf block a file, and the top `funask_rx.sp` |
 | `layout/` | the detector core's drawing script and its small drawing kit (`kit.py`) |
-| `benches/` | ngspice decks: pattern, pattern over mismatch, amplitude, attack, noise, stability, detector, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`, `pattern_source.sp`), the loop fragments in `benches/loops/`, and the block benches of the records configuration |
+| `benches/` | ngspice decks: pattern, pattern over mismatch, amplitude, attack, noise, stability, detector, the receiver set-up they share (`receiver_ramp.sp`, `receiver_pins.sp`, `pattern_source.sp`), the loop fragments in `benches/loops/`, the trim bench's decks in `benches/trim/`, the model's block runs in `benches/model/`, and the block benches of the records configuration |
 | `models/` | the Verilog-A model of the receiver, whose parameters come from the block runs in `benches/model/` (`funask/model.py`) |
 | `records/` | the records configuration: crossing corners and block benches, outside CI |
-| `funask/` | gm/ID table generator, measurements (bit decisions, per-cycle amplitude, settling, phase margin), bench post-processing, plots |
+| `funask/` | gm/ID table generator, measurements (bit decisions, per-cycle amplitude, settling, phase margin), bench post-processing, the model's parameters and bench, the trim procedure and its bench, the datasheet table, plots |
 | `tables/` | gm/ID, ft, intrinsic gain and FO4 delay tables at the three corners (generated) |
 | `tests/` | pytest cases, inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, both configurations and the pending list |
-| `doc/` | datasheet and its characteristics table, design review, design failures, plots |
+| `doc/` | datasheet and its characteristics table, tester procedure, records, design review, design failures, plots |
