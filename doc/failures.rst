@@ -643,6 +643,44 @@ TP off read too early at the slow corner
    off TP still fell 0.2 mV in half a microsecond, which the bench refuses. The tone now stays off
    for 8 us.
 
+Model and its planted fault
+---------------------------
+
+The model figures below come from ``signoff sim signoff/funask.toml model`` runs on the trees
+that led to commit fd3e669, and the fault figures from the same bench at typical on scratch
+copies of commits 5c84a35 and 9e20667 with only the slip applied.
+
+Model turn read from the detector's ramps
+   Taking the model's target from the amplitude at which the detector's current turns on its
+   upward and downward ramps, averaged, gave 0.276 dB of disagreement at typical and 0.751 dB at
+   fast hot, because the ramp reads the turn late by an amount that differs by corner. The
+   target now comes from the fixed-gain stage and the drawn detector closing the detector's own
+   loop and settling (``benches/model/detector_loop.sp``).
+
+Detector's own loop would not settle
+   Started from the operating point, the holds overshot and the loop did not settle, so the
+   holds now start at their references. With a steep 150 dB/V stand-in law it rang at fast hot,
+   so the block run uses 80 dB/V. Fed at a 0.65 V common mode it read 0.28 dB off at fast hot,
+   where the fixed-gain stage's real output sits at 0.739 V, so the block run is driven through
+   the real fixed-gain stage.
+
+Model turn at slow with ideal taps
+   With ideal resistors for RPK and RVL the slow turn read 191 mV and agree_db 0.37 to 0.42 dB.
+   The real trim DAC in the block run moved it to 200 mV and agree_db to 0.077 dB. The records
+   bench ``detector_holds`` and the detector bench still use ideal taps and a 0.65 V common mode,
+   so their held level differs from the receiver's by about 9 mV at slow.
+
+Transistor runs of the model bench still gaining at 24 us
+   At slow and 2 mV, transistor runs started with VC 1.5 dB on the high-gain side were still on
+   the slow gain-up at 24 us. They now start 3 dB on that side and settle by 12.5 us.
+
+Planted gain fault too weak or too strong (not taken)
+   The VGA's stage 1 loads at half their length left gain_max at 46.006 dB, on the limit, and at a
+   tenth of their length (34.5 dB) the model's own run at 2 mV did not settle, so the bench
+   exited before agree_db and signoff read the row as not measured. The stage 3 loads at half
+   length gave 45.33 dB. The fault that was taken puts the fixed-gain stage's degeneration at ten
+   times its length, which gives 42.6 dB while every run of the bench settles.
+
 Receiver and benches
 --------------------
 
