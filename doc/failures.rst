@@ -677,7 +677,7 @@ Transistor runs of the model bench still gaining at 24 us
 Planted gain fault too weak or too strong (not taken)
    The VGA's stage 1 loads at half their length left gain_max at 46.006 dB, on the limit, and at a
    tenth of their length (34.5 dB) the model's own run at 2 mV did not settle, so the bench
-   exited before agree_db and signoff read the row as not measured. The stage 3 loads at half
+   exited with an error and signoff read the run as giving no value. The stage 3 loads at half
    length gave 45.33 dB. The fault that was taken puts the fixed-gain stage's degeneration at ten
    times its length, which gives 42.6 dB while every run of the bench settles.
 
