@@ -1,4 +1,4 @@
-* funask stability: loop gains by series voltage injection, every loop broken once
+* funask stability: loop gains by injection at a break in every loop
 vsup vdd 0 {vdd}
 
 * the detector fragments use the track loops inside agc_detector
@@ -19,7 +19,8 @@ ac dec 20 1k 10g
 wrdata loop_offset_max.txt real(v(offset_max_out)) imag(v(offset_max_out)) real(v(offset_max_in)) imag(v(offset_max_in))
 wrdata loop_offset_min.txt real(v(offset_min_out)) imag(v(offset_min_out)) real(v(offset_min_in)) imag(v(offset_min_in))
 wrdata loop_cmfb_offset.txt real(v(cmfb_offset_out)) imag(v(cmfb_offset_out)) real(v(cmfb_offset_in)) imag(v(cmfb_offset_in))
-wrdata loop_cmfb_fixed.txt real(v(cmfb_fixed_out)) imag(v(cmfb_fixed_out)) real(v(cmfb_fixed_in)) imag(v(cmfb_fixed_in))
+wrdata double_cmfb_fixed_max.txt real(v(cmfb_fixed_max_vd)) imag(v(cmfb_fixed_max_vd)) real(v(cmfb_fixed_max_vl)) imag(v(cmfb_fixed_max_vl)) real(i(vcmfb_fixed_max_id)) imag(i(vcmfb_fixed_max_id)) real(i(vcmfb_fixed_max_il)) imag(i(vcmfb_fixed_max_il))
+wrdata double_cmfb_fixed_min.txt real(v(cmfb_fixed_min_vd)) imag(v(cmfb_fixed_min_vd)) real(v(cmfb_fixed_min_vl)) imag(v(cmfb_fixed_min_vl)) real(i(vcmfb_fixed_min_id)) imag(i(vcmfb_fixed_min_id)) real(i(vcmfb_fixed_min_il)) imag(i(vcmfb_fixed_min_il))
 wrdata loop_detector_peak_recharge.txt real(v(detector_peak_recharge_out)) imag(v(detector_peak_recharge_out)) real(v(detector_peak_recharge_in)) imag(v(detector_peak_recharge_in))
 wrdata loop_detector_peak_attack.txt real(v(detector_peak_attack_out)) imag(v(detector_peak_attack_out)) real(v(detector_peak_attack_in)) imag(v(detector_peak_attack_in))
 wrdata loop_detector_valley_recharge.txt real(v(detector_valley_recharge_out)) imag(v(detector_valley_recharge_out)) real(v(detector_valley_recharge_in)) imag(v(detector_valley_recharge_in))

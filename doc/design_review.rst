@@ -209,10 +209,10 @@ Review of the drawn core
 ------------------------
 
 The receiver with its drawn detector was read again, with a clean-clone CI run, and eight cases
-came back. The two below are repaired. The others (the held level set by the rectifying node's
+came back. D2 and D8 below are repaired. The others (the held level set by the rectifying node's
 wake-up, leakage into the nA rates, ratios drawn as merged fingers, the attack bench's zero-run
 window, the VGA's structure and TP's mismatch in the trim) are still open, and the failure notes
-and the pending list carry what has been tried for them.
+and the pending list carry what has been tried for them. D9 was found later in the stability bench.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +239,8 @@ and the pending list carry what has been tried for them.
      - The Makefile makes its own Python environment with what the project imports, and the main
        job builds the core first. CI only adds the system packages and calls ``make check``.
      - ``make pattern`` and ``.ci/run`` in a fresh clone with an empty HOME.
+   * - D9
+     - A series voltage alone read the fixed-gain CMFB at 91 to 95 deg, wrong where diode and gate
+       impedances are alike (90 MHz).
+     - Double injection in the receiver's wiring, which meets the limit.
+     - ``stability`` at every corner.

@@ -239,6 +239,26 @@ def closed_loop_phase_margin(frequency, response):
     return _lowest_margin(frequency[1:], response[1:] / difference)
 
 
+def double_injection_phase_margin(frequency, driver_voltage, load_voltage, driver_current, load_current):
+    """Phase margin of a loop broken where the driver's and the load's impedances are alike.
+
+    The voltages come from a series source at the break (Tv = -v_driver / v_load), the currents
+    from a shunt source into the break in a second run (Ti = i_driver / i_load, each flowing away
+    from the break).  Middlebrook's double injection gives 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti).
+    """
+    traces = [_check_trace(frequency, trace, complex, shortest=3)[1]
+              for trace in (driver_voltage, load_voltage, driver_current, load_current)]
+    driver_voltage, load_voltage, driver_current, load_current = traces
+    if np.any(load_voltage == 0) or np.any(load_current == 0):
+        raise MeasurementError("no signal on the load side of the break")
+    voltage_gain = -driver_voltage / load_voltage
+    current_gain = driver_current / load_current
+    if np.any(voltage_gain + current_gain + 2 == 0):
+        raise MeasurementError("voltage and current loop gains cancel, no loop gain to read")
+    loop_gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+    return phase_margin(frequency, loop_gain)
+
+
 def _lowest_margin(frequency, loop_gain):
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("frequency axis not rising")

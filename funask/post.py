@@ -152,27 +152,39 @@ def noise(folder):
 
 LOOP_FIGURES = {"offset": "offset_pm_deg", "detector": "detector_pm_deg", "cmfb": "cmfb_pm_deg"}
 
+# loops with a figure of their own besides their kind's
+OWN_FIGURES = {"cmfb_fixed": "cmfb_fixed_pm_deg"}
+
+READINGS = {"loop": "broken", "closed": "closed", "double": "double injection"}
+
 
 def stability(folder):
-    """Broken loops write T's output and input; closed ones (closed_*) the hold against its input."""
-    files = sorted(folder.glob("loop_*.txt")) + sorted(folder.glob("closed_*.txt"))
+    """Broken loops write T's output and input, closed ones (closed_*) the hold against its input,
+    and double injections (double_*) the driver and load voltages and then currents at the break."""
+    files = sorted(folder.glob("loop_*.txt")) + sorted(folder.glob("closed_*.txt")) + \
+        sorted(folder.glob("double_*.txt"))
     if not files:
         raise measure.MeasurementError("no loop gain written")
     for path in files:
-        closed, loop = path.stem.split("_", 1)
-        closed = closed == "closed"
-        figure = LOOP_FIGURES.get(loop.split("_")[0])
-        if figure is None:
+        kind, loop = path.stem.split("_", 1)
+        figures = [LOOP_FIGURES.get(loop.split("_")[0])]
+        if figures[0] is None:
             raise measure.MeasurementError(f"loop {loop} has no figure")
-        frequency, (out_re, out_im, in_re, in_im) = measure.read_wrdata(path, 4)
-        ratio = (out_re + 1j * out_im) / (in_re + 1j * in_im)
-        if closed:
-            margin, crossing = measure.closed_loop_phase_margin(frequency, ratio)
+        figures += [figure for prefix, figure in OWN_FIGURES.items() if loop.startswith(prefix)]
+        if kind == "double":
+            frequency, columns = measure.read_wrdata(path, 8)
+            traces = [columns[index] + 1j * columns[index + 1] for index in range(0, 8, 2)]
+            margin, crossing = measure.double_injection_phase_margin(frequency, *traces)
         else:
-            margin, crossing = measure.phase_margin(frequency, -ratio)
-        kind = "closed" if closed else "broken"
-        print(f"loop {loop} ({kind}): unity gain at {crossing / 1e6:.3g} MHz, margin {margin:.3g} deg")
-        emit(figure, margin)
+            frequency, (out_re, out_im, in_re, in_im) = measure.read_wrdata(path, 4)
+            ratio = (out_re + 1j * out_im) / (in_re + 1j * in_im)
+            if kind == "closed":
+                margin, crossing = measure.closed_loop_phase_margin(frequency, ratio)
+            else:
+                margin, crossing = measure.phase_margin(frequency, -ratio)
+        print(f"loop {loop} ({READINGS[kind]}): unity gain at {crossing / 1e6:.3g} MHz, margin {margin:.3g} deg")
+        for figure in figures:
+            emit(figure, margin)
 
 
 def pattern_mismatch(folder):

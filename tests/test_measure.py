@@ -208,6 +208,55 @@ def test_closed_loop_margin_rejects_what_is_no_follower():
         measure.closed_loop_phase_margin(frequency[:3], loop[:3] / (1 + loop[:3]))
 
 
+def injection_traces(frequency):
+    """A driver of 10 kohm and a 160 fF load, with equal impedances at 100 MHz, behind a
+    two-pole amplifier: the traces that a series voltage and a shunt current of one each give."""
+    amplifier = two_pole(frequency, 100, 1e6, 400e6)
+    ratio = 1e4 * 2j * np.pi * frequency * 160e-15
+    loop = amplifier / (1 + ratio)
+    voltage_gain = amplifier + ratio
+    current_gain = (1 + amplifier) / ratio
+    load_voltage = 1 / (1 + voltage_gain)
+    load_current = 1 / (1 + current_gain)
+    return loop, (-voltage_gain * load_voltage, load_voltage, current_gain * load_current, load_current)
+
+
+def test_double_injection_reads_the_loaded_loop():
+    frequency = np.logspace(3, 10, 141)
+    loop, traces = injection_traces(frequency)
+    fine = np.logspace(3, 10, 70001)
+    expected, unity = measure.phase_margin(fine, injection_traces(fine)[0])
+    margin, crossing = measure.double_injection_phase_margin(frequency, *traces)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossing == pytest.approx(unity, rel=0.02)
+    assert 20 < margin < 50
+    # the series voltage alone misses the load's pole by tens of degrees
+    alone, _ = measure.phase_margin(frequency, -traces[0] / traces[1])
+    assert alone > expected + 20
+    # currents read the wrong way round give another loop
+    driver_voltage, load_voltage, driver_current, load_current = traces
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection_phase_margin(frequency, driver_voltage, load_voltage, load_current,
+                                              driver_current)
+
+
+def test_double_injection_rejects_missing_or_garbled_traces():
+    frequency = np.logspace(3, 10, 141)
+    _, traces = injection_traces(frequency)
+    driver_voltage, load_voltage, driver_current, load_current = traces
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection_phase_margin(frequency, driver_voltage, load_voltage, driver_current,
+                                              0 * load_current)
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection_phase_margin(frequency, driver_voltage[:-1], load_voltage,
+                                              driver_current, load_current)
+    garbled = driver_current.copy()
+    garbled[40] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection_phase_margin(frequency, driver_voltage, load_voltage, garbled,
+                                              load_current)
+
+
 # idle bits and settling
 
 def test_idle_bits_find_a_pulse_only_where_it_is():

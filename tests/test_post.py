@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from funask import measure, post
-from test_measure import PATTERN, data_trace, write_columns
+from test_measure import PATTERN, data_trace, injection_traces, write_columns
 
 
 def envelope_trace(times, pattern=PATTERN):
@@ -155,6 +155,21 @@ def test_stability_maps_loops_to_figures(tmp_path, capsys):
     post.stability(tmp_path)
     assert "detector_pm_deg = 5" in capsys.readouterr().out
     write_columns(tmp_path / "loop_mystery.txt", frequency, out.real, out.imag, into.real, into.imag)
+    with pytest.raises(measure.MeasurementError):
+        post.stability(tmp_path)
+
+
+def test_stability_double_injection_gives_both_figures(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 141)
+    _, traces = injection_traces(frequency)
+    columns = [part for trace in traces for part in (trace.real, trace.imag)]
+    write_columns(tmp_path / "double_cmfb_fixed_max.txt", frequency, *columns)
+    post.stability(tmp_path)
+    out = capsys.readouterr().out
+    assert "cmfb_pm_deg = 41.8" in out
+    assert "cmfb_fixed_pm_deg = 41.8" in out
+    assert "(double injection)" in out
+    write_columns(tmp_path / "double_cmfb_fixed_max.txt", frequency, *columns[:4])
     with pytest.raises(measure.MeasurementError):
         post.stability(tmp_path)
 
