@@ -19,8 +19,6 @@ ac dec 20 1k 10g
 wrdata loop_offset_max.txt real(v(offset_max_out)) imag(v(offset_max_out)) real(v(offset_max_in)) imag(v(offset_max_in))
 wrdata loop_offset_min.txt real(v(offset_min_out)) imag(v(offset_min_out)) real(v(offset_min_in)) imag(v(offset_min_in))
 wrdata loop_cmfb_offset.txt real(v(cmfb_offset_out)) imag(v(cmfb_offset_out)) real(v(cmfb_offset_in)) imag(v(cmfb_offset_in))
-wrdata double_cmfb_fixed_max.txt real(v(cmfb_fixed_max_vd)) imag(v(cmfb_fixed_max_vd)) real(v(cmfb_fixed_max_vl)) imag(v(cmfb_fixed_max_vl)) real(i(vcmfb_fixed_max_id)) imag(i(vcmfb_fixed_max_id)) real(i(vcmfb_fixed_max_il)) imag(i(vcmfb_fixed_max_il))
-wrdata double_cmfb_fixed_min.txt real(v(cmfb_fixed_min_vd)) imag(v(cmfb_fixed_min_vd)) real(v(cmfb_fixed_min_vl)) imag(v(cmfb_fixed_min_vl)) real(i(vcmfb_fixed_min_id)) imag(i(vcmfb_fixed_min_id)) real(i(vcmfb_fixed_min_il)) imag(i(vcmfb_fixed_min_il))
 wrdata loop_detector_peak_recharge.txt real(v(detector_peak_recharge_out)) imag(v(detector_peak_recharge_out)) real(v(detector_peak_recharge_in)) imag(v(detector_peak_recharge_in))
 wrdata loop_detector_peak_attack.txt real(v(detector_peak_attack_out)) imag(v(detector_peak_attack_out)) real(v(detector_peak_attack_in)) imag(v(detector_peak_attack_in))
 wrdata loop_detector_valley_recharge.txt real(v(detector_valley_recharge_out)) imag(v(detector_valley_recharge_out)) real(v(detector_valley_recharge_in)) imag(v(detector_valley_recharge_in))
@@ -28,5 +26,14 @@ wrdata loop_detector_valley_attack.txt real(v(detector_valley_attack_out)) imag(
 let detector_closed_in = v(detector_closed_peak_inp) - v(detector_closed_peak_inn)
 wrdata closed_detector_peak.txt real(v(xdetector_closed_peak.vpk)) imag(v(xdetector_closed_peak.vpk)) real(detector_closed_in) imag(detector_closed_in)
 wrdata closed_detector_valley.txt real(v(xdetector_closed_valley.vvl)) imag(v(xdetector_closed_valley.vvl)) real(detector_closed_in) imag(detector_closed_in)
+
+* the fixed-gain CMFB again, with the shunt current in place of the series voltage
+alter @vcmfb_fixed_max[acmag]=0
+alter @vcmfb_fixed_min[acmag]=0
+alter @icmfb_fixed_max[acmag]=1
+alter @icmfb_fixed_min[acmag]=1
+ac dec 20 1k 10g
+wrdata double_cmfb_fixed_max.txt real(ac1.v(cmfb_fixed_max_d)) imag(ac1.v(cmfb_fixed_max_d)) real(ac1.v(cmfb_fixed_max_l)) imag(ac1.v(cmfb_fixed_max_l)) real(i(vcmfb_fixed_max_d)) imag(i(vcmfb_fixed_max_d)) real(-i(vcmfb_fixed_max)) imag(-i(vcmfb_fixed_max))
+wrdata double_cmfb_fixed_min.txt real(ac1.v(cmfb_fixed_min_d)) imag(ac1.v(cmfb_fixed_min_d)) real(ac1.v(cmfb_fixed_min_l)) imag(ac1.v(cmfb_fixed_min_l)) real(i(vcmfb_fixed_min_d)) imag(i(vcmfb_fixed_min_d)) real(-i(vcmfb_fixed_min)) imag(-i(vcmfb_fixed_min))
 .endc
 .end

@@ -220,7 +220,11 @@ Fixed-gain CMFB margin read 40 deg high
    reads 110 deg there, the shunt current alone 47 deg and both together 51.1 deg (``signoff sim``
    stability at typical, extracted core). Every corner holds the 45 deg limit, so the
    compensation was not changed. The project's row cmfb_fixed_margin keeps this loop's figure.
-   The four whole-receiver copies add about 60 s of CPU time to each stability run.
+   With a copy of the receiver for each injection and VC end (four copies), the operating point
+   at fast cold converged only by ngspice's transient fallback (CI run at commit 23088d3, same
+   figures), so each VC end now has one copy and the deck runs AC twice, first with the series
+   voltage and then with the shunt current. Every corner then converges by gmin stepping. The
+   two copies and the second AC run add 37 to 75 s of CPU time to each stability run.
 
 VTH 30% low
    The second pair of the VTH replica had its drain on VDD. The 0.6 V VDS difference at L = 0.5 um

@@ -1,8 +1,7 @@
 * fixed_gain common-mode loop in the receiver, broken between the CMFB diode (PGD) and the load gates (PGL)
 * The diode's impedance and the 22 load gates' are of the same order near the crossover, so a
-* series voltage alone misreads T. Each VC end has two copies at the same operating point, one
-* with the series voltage and one with a shunt current, and T comes from both (Middlebrook's
-* double injection).
+* series voltage alone misreads T. The stability deck runs AC twice, first with the series
+* voltage and then with a shunt current, and T comes from both (Middlebrook's double injection).
 .subckt cmfb_fixed_rx VDD VSS CM REFP REFN TRIM3 VC PGD PGL
 
 * input at rest through the source impedance
@@ -53,22 +52,16 @@ vcmfb_fixed_refn cmfb_fixed_refn 0 dc 0.4
 vcmfb_fixed_max_vc cmfb_fixed_max_vc 0 dc 0
 vcmfb_fixed_min_vc cmfb_fixed_min_vc 0 dc {vdd}
 
-* maximum gain (VC = 0 V)
-xcmfb_fixed_max_v vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_max_vc
-+ cmfb_fixed_max_vd cmfb_fixed_max_vl cmfb_fixed_rx
-vcmfb_fixed_max_v cmfb_fixed_max_vl cmfb_fixed_max_vd dc 0 ac 1
-xcmfb_fixed_max_i vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_max_vc
-+ cmfb_fixed_max_id cmfb_fixed_max_il cmfb_fixed_rx
-icmfb_fixed_max_i 0 cmfb_fixed_max_ij dc 0 ac 1
-vcmfb_fixed_max_id cmfb_fixed_max_ij cmfb_fixed_max_id dc 0
-vcmfb_fixed_max_il cmfb_fixed_max_ij cmfb_fixed_max_il dc 0
+* maximum gain (VC = 0 V), series voltage from the gates to the junction, shunt current into it
+xcmfb_fixed_max vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_max_vc
++ cmfb_fixed_max_d cmfb_fixed_max_l cmfb_fixed_rx
+vcmfb_fixed_max cmfb_fixed_max_l cmfb_fixed_max_j dc 0 ac 1
+vcmfb_fixed_max_d cmfb_fixed_max_j cmfb_fixed_max_d dc 0
+icmfb_fixed_max 0 cmfb_fixed_max_j dc 0 ac 0
 
 * minimum gain (VC = VDD)
-xcmfb_fixed_min_v vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_min_vc
-+ cmfb_fixed_min_vd cmfb_fixed_min_vl cmfb_fixed_rx
-vcmfb_fixed_min_v cmfb_fixed_min_vl cmfb_fixed_min_vd dc 0 ac 1
-xcmfb_fixed_min_i vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_min_vc
-+ cmfb_fixed_min_id cmfb_fixed_min_il cmfb_fixed_rx
-icmfb_fixed_min_i 0 cmfb_fixed_min_ij dc 0 ac 1
-vcmfb_fixed_min_id cmfb_fixed_min_ij cmfb_fixed_min_id dc 0
-vcmfb_fixed_min_il cmfb_fixed_min_ij cmfb_fixed_min_il dc 0
+xcmfb_fixed_min vdd 0 cmfb_fixed_cm cmfb_fixed_refp cmfb_fixed_refn vdd cmfb_fixed_min_vc
++ cmfb_fixed_min_d cmfb_fixed_min_l cmfb_fixed_rx
+vcmfb_fixed_min cmfb_fixed_min_l cmfb_fixed_min_j dc 0 ac 1
+vcmfb_fixed_min_d cmfb_fixed_min_j cmfb_fixed_min_d dc 0
+icmfb_fixed_min 0 cmfb_fixed_min_j dc 0 ac 0
