@@ -145,7 +145,7 @@ of them and Min and Max span them all. For a row over mismatch samples, Typ is t
 samples, or the worst sample where every sample must hold. Status gives the row's status in the
 pending list, if it stands there, and names any corner without a figure.
 
-The table below comes from the clean-clone CI run of ``.ci/run`` at commit 405b7e1, which ran
+The table below comes from the clean-clone CI run of ``.ci/run`` at commit 1180716, which ran
 ``signoff run`` whole on the receiver configuration. The mismatch rows use signoff's fixed-seed
 samples.
 

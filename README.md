@@ -48,8 +48,8 @@ NMOS row and ntap strips in each NWell. The picture is made by
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone at commit 405b7e1 (`signoff
-run` whole on both configurations; 2570 s wall time and 281.7 CPU minutes on 8 cores). The
+Every figure below is from the CI run of `.ci/run` on a clean clone at commit 1180716 (`signoff
+run` whole on both configurations; 3452 s wall time and 391.5 CPU minutes on 8 cores). The
 receiver's blocks are schematic except the AGC detector, which is its extracted layout in every
 receiver bench. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), fast cold
 (ff, 1.32 V, 0 C) and fast hot (ff, 1.32 V, 85 C). A blank cell is a corner the row does not
@@ -74,7 +74,8 @@ run; a dash is a run whose figure could not be read, and its reason is in the pe
 | supply_current | pattern.idd_ma at 20 mV | at most 1.2 | 1.05 | | | | met |
 | offset_loop_margin | stability.offset_pm_deg, lowest | at least 45 | 89.8 | 90.0 | 89.8 | 90.0 | met |
 | detector_loop_margin | stability.detector_pm_deg, lowest | at least 45 | 52.5 | 65.1 | 47.0 | 50.8 | met |
-| cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 91.4 | 91.8 | 91.2 | 91.4 | met |
+| cmfb_margin | stability.cmfb_pm_deg, lowest | at least 45 | 51.1 | 54.5 | 49.9 | 50.9 | met |
+| cmfb_fixed_margin (own row) | stability.cmfb_fixed_pm_deg, fixed-gain CMFB by double injection, both VC ends, lowest | at least 45 | 51.1 | 54.5 | 49.9 | 50.9 | met |
 | model_agreement | model.agree_db | at most 0.5 | 0.051 | 0.077 | 0.056 | 0.070 | met |
 | gain_max (own row) | model.gain_max_db, VGA and fixed-gain stage | at least 46 dB | 49.79 | | | | met |
 | gain_min (own row) | model.gain_min_db, VGA and fixed-gain stage | at most -6 dB | -16.88 | | | | met |
@@ -95,10 +96,13 @@ places the code up to 11 mV off at 1.2 V and 27 C. At slow, two dies need a code
 third did not settle in its reading run, so signoff reads the row as not measured.
 The noise figure includes the 200 ohm source, 1.8 nV/rtHz.
 
-CI's CPU total, 281.7 minutes, is over the 200 that a 2-core machine allows (pending). The trim
-bench's ngspice runs take 120.5 CPU minutes of it and the model bench's 19.8. Summed from each
-other run's wall time (one thread a run), the 13 pattern runs at a 2 ns largest step take 48
-minutes, the 32 amplitude runs 42, the 4 attack runs 25 and the 8 mismatch pattern runs 13. The receiver configuration runs at reltol 1e-3 and its pattern noise is a sum of seeded
+CI's CPU total, 391.5 minutes, is over the 200 that a 2-core machine allows (pending). The trim
+bench's ngspice runs take 160.1 CPU minutes of it and the model bench's 24.9. Summed from each
+other run's wall time (one thread a run), the 13 pattern runs at a 2 ns largest step take 67
+minutes, the 32 amplitude runs 53, the 4 attack runs 32, the 8 mismatch pattern runs 17 and the 4
+stability runs 4. Every bench but stability has the deck that it had at commit 405b7e1, whose CI
+run took 281.7 CPU minutes, and each took about 1.3 times as long in this run. We have not traced
+why. The receiver configuration runs at reltol 1e-3 and its pattern noise is a sum of seeded
 tones, both checked against finer runs in the failure notes, which also give the checks of each
 largest time step.
 
