@@ -161,8 +161,7 @@ READINGS = {"loop": "broken", "closed": "closed", "double": "double injection"}
 def stability(folder):
     """Broken loops write T's output and input, closed ones (closed_*) the hold against its input,
     and double injections (double_*) the driver and load voltages and then currents at the break."""
-    files = sorted(folder.glob("loop_*.txt")) + sorted(folder.glob("closed_*.txt")) + \
-        sorted(folder.glob("double_*.txt"))
+    files = [path for kind in READINGS for path in sorted(folder.glob(f"{kind}_*.txt"))]
     if not files:
         raise measure.MeasurementError("no loop gain written")
     for path in files:
@@ -171,17 +170,14 @@ def stability(folder):
         if figures[0] is None:
             raise measure.MeasurementError(f"loop {loop} has no figure")
         figures += [figure for prefix, figure in OWN_FIGURES.items() if loop.startswith(prefix)]
+        frequency, parts = measure.read_wrdata(path, 8 if kind == "double" else 4)
+        traces = [real + 1j * imag for real, imag in zip(parts[::2], parts[1::2])]
         if kind == "double":
-            frequency, columns = measure.read_wrdata(path, 8)
-            traces = [columns[index] + 1j * columns[index + 1] for index in range(0, 8, 2)]
             margin, crossing = measure.double_injection_phase_margin(frequency, *traces)
+        elif kind == "closed":
+            margin, crossing = measure.closed_loop_phase_margin(frequency, traces[0] / traces[1])
         else:
-            frequency, (out_re, out_im, in_re, in_im) = measure.read_wrdata(path, 4)
-            ratio = (out_re + 1j * out_im) / (in_re + 1j * in_im)
-            if kind == "closed":
-                margin, crossing = measure.closed_loop_phase_margin(frequency, ratio)
-            else:
-                margin, crossing = measure.phase_margin(frequency, -ratio)
+            margin, crossing = measure.phase_margin(frequency, -traces[0] / traces[1])
         print(f"loop {loop} ({READINGS[kind]}): unity gain at {crossing / 1e6:.3g} MHz, margin {margin:.3g} deg")
         for figure in figures:
             emit(figure, margin)
