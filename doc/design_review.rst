@@ -240,7 +240,7 @@ and the pending list carry what has been tried for them. D9 was found later in t
        job builds the core first. CI only adds the system packages and calls ``make check``.
      - ``make pattern`` and ``.ci/run`` in a fresh clone with an empty HOME.
    * - D9
-     - A series voltage alone read the fixed-gain CMFB at 91 to 95 deg, wrong where diode and gate
-       impedances are alike (90 MHz).
+     - A series voltage alone read the fixed-gain CMFB at 91 to 95 deg (CI run at 405b7e1), wrong
+       where diode and gate impedances are alike.
      - Double injection in the receiver's wiring, which meets the limit.
      - ``stability`` at every corner.

@@ -205,26 +205,27 @@ Fixed-gain output common mode spread over corners
 
 Fixed-gain CMFB margin read 40 deg high
    The stability bench read this loop with a series voltage source between the CMFB diode (PGD)
-   and the 22 load gates (PGL), on the stage alone with 200 fF lumped loads and an ideal input.
-   A series voltage gives the loop gain only where the load side's impedance is far above the
-   driver side's. Near the 80 to 100 MHz crossover the diode's 1/gm and the gates' capacitance are
-   of the same order, so the reading took the gates off PGD and moved that pole out. The row
-   cmfb_margin read 91.17 to 94.68 deg in the CI run at commit 405b7e1, and that figure was the
-   offset integrator's CMFB. Rerun on that fragment as scratch ngspice decks, the series voltage
-   alone read 92.9 deg (typical) and 93.1 deg (fast cold), and double injection at the same break
-   read 44.5 and 43.1 deg, below the limit, because the lumped loads and the ideal input are not
-   what the stage sees in the receiver.
-   The fragment now wires the stage into the receiver's blocks as the top does (VGA in front,
-   offset integrator, detector, rectifier, comparator and the top's wire loads behind, VC held at
-   each end) and reads the loop gain by double injection. At typical the series voltage alone
-   reads 110 deg there, the shunt current alone 47 deg and both together 51.1 deg (``signoff sim``
-   stability at typical, extracted core). Every corner holds the 45 deg limit, so the
-   compensation was not changed. The project's row cmfb_fixed_margin keeps this loop's figure.
-   With a copy of the receiver for each injection and VC end (four copies), the operating point
-   at fast cold converged only by ngspice's transient fallback (CI run at commit 23088d3, same
-   figures), so each VC end now has one copy and the deck runs AC twice, first with the series
-   voltage and then with the shunt current. Every corner then converges by gmin stepping. The
-   two copies and the second AC run add 37 to 75 s of CPU time to each stability run.
+   and the 22 load gates (PGL), on the stage alone with 200 fF lumped loads and an ideal input. A
+   series voltage gives the loop gain only where the load side's impedance is far above the driver
+   side's. Near the 80 to 100 MHz crossover the diode's 1/gm and the gates' capacitance are of the
+   same order, so the reading took the gates off PGD and moved that pole out. The row cmfb_margin
+   read 91.17 to 94.68 deg in the CI run at commit 405b7e1, and that figure was the offset
+   integrator's CMFB. Rerun on that fragment as scratch ngspice decks with the cells of commit
+   23088d3, the series voltage alone read 92.9 deg (typical) and 93.1 deg (fast cold), and double
+   injection at the same break read 44.5 and 43.1 deg, below the limit, because the lumped loads and
+   the ideal input are not what the stage sees in the receiver.
+   The fragment now wires the stage into the receiver's blocks as the top does (VGA in front, offset
+   integrator, detector, rectifier, comparator and the top's wire loads behind, VC held at each end)
+   and reads the loop gain by double injection. At typical the series voltage alone reads 110 deg
+   there, the shunt current alone 47 deg and both together 51.1 deg (``signoff sim`` stability at
+   typical on the tree of commit 23088d3, extracted core). Every corner holds the 45 deg limit, so
+   the compensation was not changed. The project's row cmfb_fixed_margin keeps this loop's figure.
+   With a copy of the receiver for each injection and VC end (four copies), the operating point at
+   fast cold converged only by ngspice's transient fallback (CI run at commit 23088d3, same figures),
+   so each VC end now has one copy and the deck runs AC twice, first with the series voltage and then
+   with the shunt current. In ``signoff sim`` stability runs on the tree of commit 1180716 every
+   corner converges by gmin stepping, and the two copies and the second AC run add 37 to 75 s of CPU
+   time to each stability run.
 
 VTH 30% low
    The second pair of the VTH replica had its drain on VDD. The 0.6 V VDS difference at L = 0.5 um
